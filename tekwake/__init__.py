@@ -1,0 +1,1 @@
+"""tekwake-dac measurement"""

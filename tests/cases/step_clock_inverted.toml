@@ -1,0 +1,10 @@
+# Clock shifted by half a period, so its falling edges sit on the nominal rising edges
+bench = "step"
+deck = ".tran 10p 120n"
+
+[signal]
+stop_ns = 120
+clock_shift_ns = 2.5
+
+[expect]
+fails = "off its nominal time"

@@ -1,0 +1,10 @@
+# tau 1.5 ns, so the output is still outside the band at the next update edge
+bench = "step"
+deck = ".tran 10p 120n"
+
+[signal]
+stop_ns = 120
+tau_ns = 1.5
+
+[expect]
+fails = "not settled"

@@ -1,0 +1,15 @@
+# outp recovers with tau 60 ns, outn with 40 ns. outp needs 60 ln(254) = 332.26 ns,
+# so the first reading in band is at 537.4 ns.
+bench = "wake"
+deck = ".tran 10p 1.5u"
+
+[signal]
+stop_ns = 1500
+release_ns = 201
+wake_tau_outp_ns = 60
+wake_tau_outn_ns = 40
+spike_mv = 1.5
+
+[expect]
+wake_ns = 336.4
+tolerance = 0.01
