@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := dac_unit dac_switch dac_latch dac_clkbuf dac_bias dac_load
+CELLS := dac_unit dac_switch dac_switch4 dac_switch2 dac_switch1 dac_latch dac_clkbuf dac_bias dac_load
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/dac.toml
 CORNER ?= tt

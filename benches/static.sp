@@ -101,7 +101,7 @@ cclkd clkd vss 20f
 
 .control
 set num_threads=1
-option itl2=300
+option klu
 save v(outp) v(outn)
 dc vcode 0 255 1
 write static.raw v(outp) v(outn)

@@ -56,51 +56,51 @@ C {lab_pin.sym} 220 1110 0 1 {name=lM24u lab=pg}
 C {lab_pin.sym} 220 1080 0 1 {name=lM24b lab=vdda}
 T {holds the PMOS mirror off in power-down} 310 1040 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=lM1t lab=ref}
+C {lab_pin.sym} 1220 -30 0 1 {name=lM1t lab=vbn}
 C {lab_pin.sym} 1180 0 0 0 {name=lM1g lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=lM1u lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=lM1b lab=vss}
-T {reference, one unit source each, so vbn mirrors 1:1 per unit.} 1310 -40 0 0 0.22 0.22 {}
-T {A plain diode, because a cascoded reference overshoots} 1310 -22 0 0 0.22 0.22 {}
+T {reference diode, one unit source each, so vbn mirrors 1:1 per unit.} 1310 -40 0 0 0.22 0.22 {}
+T {No cascode here, because a cascoded reference overshoots} 1310 -22 0 0 0.22 0.22 {}
 T {vbn at wake-up while vcas is still low} 1310 -4 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=M2 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 150 0 1 {name=lM2t lab=ref}
+C {lab_pin.sym} 1220 150 0 1 {name=lM2t lab=vbn}
 C {lab_pin.sym} 1180 180 0 0 {name=lM2g lab=vbn}
 C {lab_pin.sym} 1220 210 0 1 {name=lM2u lab=vss}
 C {lab_pin.sym} 1220 180 0 1 {name=lM2b lab=vss}
 T {as M1} 1310 140 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M3 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=lM3t lab=ref}
+C {lab_pin.sym} 1220 330 0 1 {name=lM3t lab=vbn}
 C {lab_pin.sym} 1180 360 0 0 {name=lM3g lab=vbn}
 C {lab_pin.sym} 1220 390 0 1 {name=lM3u lab=vss}
 C {lab_pin.sym} 1220 360 0 1 {name=lM3b lab=vss}
 T {as M1} 1310 320 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 540 0 0 {name=M4 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 510 0 1 {name=lM4t lab=ref}
+C {lab_pin.sym} 1220 510 0 1 {name=lM4t lab=vbn}
 C {lab_pin.sym} 1180 540 0 0 {name=lM4g lab=vbn}
 C {lab_pin.sym} 1220 570 0 1 {name=lM4u lab=vss}
 C {lab_pin.sym} 1220 540 0 1 {name=lM4b lab=vss}
 T {as M1} 1310 500 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=M5 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 1 {name=lM5t lab=ref}
+C {lab_pin.sym} 1220 690 0 1 {name=lM5t lab=vbn}
 C {lab_pin.sym} 1180 720 0 0 {name=lM5g lab=vbn}
 C {lab_pin.sym} 1220 750 0 1 {name=lM5u lab=vss}
 C {lab_pin.sym} 1220 720 0 1 {name=lM5b lab=vss}
 T {as M1} 1310 680 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M6 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=lM6t lab=ref}
+C {lab_pin.sym} 1220 870 0 1 {name=lM6t lab=vbn}
 C {lab_pin.sym} 1180 900 0 0 {name=lM6g lab=vbn}
 C {lab_pin.sym} 1220 930 0 1 {name=lM6u lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=lM6b lab=vss}
 T {as M1} 1310 860 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1080 0 0 {name=M7 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1050 0 1 {name=lM7t lab=ref}
+C {lab_pin.sym} 1220 1050 0 1 {name=lM7t lab=vbn}
 C {lab_pin.sym} 1180 1080 0 0 {name=lM7g lab=vbn}
 C {lab_pin.sym} 1220 1110 0 1 {name=lM7u lab=vss}
 C {lab_pin.sym} 1220 1080 0 1 {name=lM7b lab=vss}
 T {as M1} 1310 1040 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=M8 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=lM8t lab=ref}
+C {lab_pin.sym} 1220 1230 0 1 {name=lM8t lab=vbn}
 C {lab_pin.sym} 1180 1260 0 0 {name=lM8g lab=vbn}
 C {lab_pin.sym} 1220 1290 0 1 {name=lM8u lab=vss}
 C {lab_pin.sym} 1220 1260 0 1 {name=lM8b lab=vss}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 3180 0 0 0 {name=lM40g lab=vbn}
 C {lab_pin.sym} 3220 30 0 1 {name=lM40u lab=vss}
 C {lab_pin.sym} 3220 0 0 1 {name=lM40b lab=vss}
 T {wake detector, two unit sources, so det falls} 3310 -40 0 0 0.22 0.22 {}
-T {once vbn passes about 70 % of its final value} 3310 -22 0 0 0.22 0.22 {}
+T {once vbn passes 60 to 80 % of its final value} 3310 -22 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 180 0 0 {name=M41 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 150 0 1 {name=lM41t lab=det}
 C {lab_pin.sym} 3180 180 0 0 {name=lM41g lab=vbn}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 3220 330 0 1 {name=lM42t lab=vdda}
 C {lab_pin.sym} 3180 360 0 0 {name=lM42g lab=vss}
 C {lab_pin.sym} 3220 390 0 1 {name=lM42u lab=det}
 C {lab_pin.sym} 3220 360 0 1 {name=lM42b lab=vdda}
-T {detector load, 3 to 4 uA, a quarter of the final} 3310 320 0 0 0.22 0.22 {}
+T {detector load, 3 to 5.5 uA, at most a third of the final} 3310 320 0 0 0.22 0.22 {}
 T {current of M40 and M41, so the boost always ends} 3310 338 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 510 0 1 {name=lM43t lab=vdda}
@@ -182,19 +182,6 @@ C {lab_pin.sym} 3220 1230 0 1 {name=lM47t lab=vdda}
 C {lab_pin.sym} 3180 1260 0 0 {name=lM47g lab=kick}
 C {lab_pin.sym} 3220 1290 0 1 {name=lM47u lab=vbn}
 C {lab_pin.sym} 3220 1260 0 1 {name=lM47b lab=vdda}
-T {wake boost, a few hundred uA into vbn} 3310 1220 0 0 0.22 0.22 {}
-T {until det falls} 3310 1238 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1200 1480 0 0 {name=R1 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1450 0 1 {name=lR1p lab=vbn}
-C {lab_pin.sym} 1200 1510 0 1 {name=lR1m lab=ref}
-T {drops about 0.1 V at iref, so the reference drains sit near} 1310 1440 0 0 0.22 0.22 {}
-T {the unit sources' V_DS. Its resistance corners follow the} 1310 1458 0 0 0.22 0.22 {}
-T {drop that the MOS corners need} 1310 1476 0 0 0.22 0.22 {}
-C {capa.sym} 2200 760 0 0 {name=C1 m=1 value=0.3p}
-C {lab_pin.sym} 2200 730 0 1 {name=lC1p lab=vbn}
-C {lab_pin.sym} 2200 790 0 1 {name=lC1m lab=vss}
-T {wire load estimate, vbn routing over the array} 2310 720 0 0 0.22 0.22 {}
-C {capa.sym} 2200 940 0 0 {name=C2 m=1 value=0.3p}
-C {lab_pin.sym} 2200 910 0 1 {name=lC2p lab=vcas}
-C {lab_pin.sym} 2200 970 0 1 {name=lC2m lab=vss}
-T {wire load estimate, vcas routing over the array} 2310 900 0 0 0.22 0.22 {}
+T {wake boost, a few hundred uA into vbn until det falls.} 3310 1220 0 0 0.22 0.22 {}
+T {iref must flow whenever pd is low, otherwise vbn decays} 3310 1238 0 0 0.22 0.22 {}
+T {below the trip and the boost fires again} 3310 1256 0 0 0.22 0.22 {}

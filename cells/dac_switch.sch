@@ -4,24 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {dac_switch: unit switch pair} 0 -160 0 0 0.6 0.6 {}
+T {dac_switch: unary switch pair} 0 -160 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=cn}
 C {ipin.sym} -200 30 0 0 {name=p2 lab=gp}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=gn}
 C {iopin.sym} -200 90 0 0 {name=p4 lab=outp}
 C {iopin.sym} -200 120 0 0 {name=p5 lab=outn}
 C {iopin.sym} -200 150 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=lM1t lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=lM1g lab=gp}
 C {lab_pin.sym} 220 30 0 1 {name=lM1b lab=cn}
 C {lab_pin.sym} 220 0 0 1 {name=lM1k lab=vss}
-T {V_GS 0.49 V at I_u at ss_cold, so the common node stays at 0.65 V} 260 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um per unit: V_GS 0.49 V at 8 I_u at ss_cold, so the common node stays near 0.65 V} 260 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=lM2t lab=outn}
 C {lab_pin.sym} 600 0 0 0 {name=lM2g lab=gn}
 C {lab_pin.sym} 640 30 0 1 {name=lM2b lab=cn}
 C {lab_pin.sym} 640 0 0 1 {name=lM2k lab=vss}
-T {same as M1, gates swing the full vdda} 680 40 0 0 0.25 0.25 {}
-T {A cell of weight k repeats this pair k times on its common node.} -200 220 0 0 0.3 0.3 {}
-T {Binary cells add 8-k pairs tied to vss as dummy gate load, so every driver sees the unary load.} -200 250 0 0 0.3 0.3 {}
+T {same as M1} 680 40 0 0 0.25 0.25 {}
+T {L 0.4 um lowers the threshold against a minimum channel and keeps the gate load at 60 fF.} -200 220 0 0 0.3 0.3 {}

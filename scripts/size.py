@@ -39,6 +39,7 @@ FIT_SEEDS = range(1, 25)
 FIT_COPIES = 8
 FIT_GEOMETRIES = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (1.5, 6.0), (6.0, 1.5))
 FIT_DENSITIES = (0.1e-6, 0.4e-6, 1.6e-6, 6.4e-6, 25.6e-6)
+REPORT_DENSITY = 6.4e-6
 FIT_SWEEP = (0.10, 1.00, 0.002)
 FIT_TOLERANCE = 0.25
 
@@ -50,6 +51,7 @@ CORNERS = {
     "tt_mismatch": ("mos_tt_mismatch", 27.0),
     "ss_cold": ("mos_ss", -40.0),
     "ss_cold_mismatch": ("mos_ss_mismatch", -40.0),
+    "ss_hot": ("mos_ss", 85.0),
 }
 
 WORKERS = 2
@@ -114,7 +116,7 @@ def run_ngspice(deck_name, text):
     env = dict(os.environ, PDK=KIT_NAME)
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=BUILD, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT, timeout=600)
+                                stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
         raise SizingError(f"ngspice failed on {deck} (see {log})")
@@ -232,6 +234,7 @@ def fit_deck(seed):
 def fit_constants(kit_values):
     start, stop, step = FIT_SWEEP
     rows = int(round((stop - start) / step)) + 1
+    # Run one deck per seed
     jobs = []
     names = None
     for seed in FIT_SEEDS:
@@ -241,6 +244,7 @@ def fit_constants(kit_values):
           f"x {FIT_COPIES} copies at tt", flush=True)
     run_parallel(jobs)
 
+    # Collect the sweeps by geometry
     curves = {index: [] for index in range(len(FIT_GEOMETRIES))}
     for seed in FIT_SEEDS:
         gate, columns = read_columns(BUILD / f"fit_{seed}.txt", names, rows)
@@ -268,10 +272,10 @@ def fit_constants(kit_values):
         shifts = gates - mean_gate
         threshold, beta = decompose(shifts, inverse_gm)
 
-        # Current spread at the unit's current density
-        unit_index = int(np.argmin(np.abs(np.log(np.array(FIT_DENSITIES) / 6.4e-6))))
-        sigma_vgs = float(np.std(gates[:, unit_index], ddof=1))
-        fixed_gate = mean_gate[unit_index]
+        # Take the plain spreads at one current density
+        column = FIT_DENSITIES.index(REPORT_DENSITY)
+        sigma_vgs = float(np.std(gates[:, column], ddof=1))
+        fixed_gate = mean_gate[column]
         currents = np.array([np.interp(fixed_gate, gate, current) for current in samples])
         sigma_current = float(np.std(currents, ddof=1) / np.mean(currents))
 
@@ -279,21 +283,21 @@ def fit_constants(kit_values):
         beta_variance = float(np.var(beta, ddof=1)) - geometry_variance(
             width, length, kit_values["sigma_w"], kit_values["sigma_l"])
         table.append({
-            "width": width, "length": length, "samples": len(samples),
+            "width": width, "length": length,
             "sigma_vt": float(np.std(threshold, ddof=1)),
             "sigma_beta": math.sqrt(max(beta_variance, 0.0)),
             "sigma_vgs": sigma_vgs, "sigma_current": sigma_current,
-            "inverse_gm": float(inverse_gm[unit_index]),
         })
 
+    # Fit both constants over the geometries
     areas = [row["width"] * row["length"] for row in table]
     a_vt, spread_vt = fit_pelgrom(areas, [row["sigma_vt"] for row in table])
     a_beta, spread_beta = fit_pelgrom(areas, [row["sigma_beta"] for row in table])
     for row, deviation_vt, deviation_beta in zip(table, spread_vt, spread_beta):
         row["spread_vt"] = deviation_vt
         row["spread_beta"] = deviation_beta
-    if np.max(np.abs(spread_vt)) > FIT_TOLERANCE:
-        raise SizingError("sigma(VT) does not follow 1/sqrt(WL) across the fit geometries")
+    if max(np.max(np.abs(spread_vt)), np.max(np.abs(spread_beta))) > FIT_TOLERANCE:
+        raise SizingError("mismatch does not follow 1/sqrt(WL) across the fit geometries")
     return a_vt, a_beta, table
 
 
@@ -375,12 +379,12 @@ def unit_deck(title, corner, unit_lines, vbn, vcas, drain):
 
 def trial_unit(source, cascode):
     return [".subckt dac_unit d vbn vcas vss",
-            f"xm2 d vcas s vss sg13_lv_nmos w={source_text(cascode[0])} l={source_text(cascode[1])}",
-            f"xm1 s vbn vss vss sg13_lv_nmos w={source_text(source[0])} l={source_text(source[1])}",
+            f"xm2 d vcas s vss sg13_lv_nmos w={microns(cascode[0])} l={microns(cascode[1])}",
+            f"xm1 s vbn vss vss sg13_lv_nmos w={microns(source[0])} l={microns(source[1])}",
             ".ends"]
 
 
-def source_text(value):
+def microns(value):
     return f"{value * 1e6:.4f}u"
 
 
@@ -415,10 +419,13 @@ def size_unit(constants, budget):
     print(f"size: solving at ss_cold for source overdrive {source_overdrive * 1e3:.0f} mV "
           f"and cascode overdrive {CASCODE_OVERDRIVE * 1e3:.0f} mV", flush=True)
     for step in range(12):
+        # Solve W and L with the present K'
         width, length = solve_source(UNIT_CURRENT, SIGMA_TARGET, source_overdrive, k_source, constants)
         length = snap(length, LENGTH_GRID, up=True)
         width = snap(2 * UNIT_CURRENT * length / (k_source * source_overdrive**2), WIDTH_GRID)
         cascode = (snap(cascode_width, WIDTH_GRID), CASCODE_LENGTH)
+
+        # Measure the overdrives at ss_cold
         vbn, vcas, point = bias_unit(trial_unit((width, length), cascode), "ss_cold", "solve",
                                      budget["common_min"], vbn, vcas)
         overdrive = point["source_vgs"] - point["source_vth"]
@@ -428,6 +435,8 @@ def size_unit(constants, budget):
               f"Vod {cascode_overdrive * 1e3:.1f} mV", flush=True)
         if abs(overdrive - source_overdrive) < 3e-3 and abs(cascode_overdrive - CASCODE_OVERDRIVE) < 3e-3:
             return (width, length), cascode
+
+        # Take K' from the operating point
         k_source = 2 * UNIT_CURRENT * length / (width * overdrive**2)
         k_cascode = 2 * UNIT_CURRENT * cascode[1] / (cascode[0] * cascode_overdrive**2)
         cascode_width = 2 * UNIT_CURRENT * CASCODE_LENGTH / (k_cascode * CASCODE_OVERDRIVE**2)
@@ -440,7 +449,7 @@ def switch_deck(common, output, width):
     lib, temperature = CORNERS["ss_cold"]
     lines = ["* switch at the common node", f".lib cornerMOSlv.lib {lib}", f".temp {temperature}",
              f"vg g 0 {VDDA_MIN}", f"vs cn 0 {common}", f"vd out 0 {output}",
-             f"xm1 out g cn 0 sg13_lv_nmos w={source_text(width)} l={source_text(SWITCH_LENGTH)}",
+             f"xm1 out g cn 0 sg13_lv_nmos w={microns(width)} l={microns(SWITCH_LENGTH)}",
              ".control", "set num_threads=1", "op"]
     names = [f"@n.xm1.nsg13_lv_nmos[{probe}]" for probe in ("ids", "vth", "vdss", "vds")]
     lines += [f"print {name}" for name in names] + [".endc", ".end", ""]
@@ -460,6 +469,28 @@ def switch_overdrive(budget):
     return {"overdrive": SWITCH_VGS_MAX - threshold, "threshold": threshold,
             "width_per_unit": width, "width_per_cell": 8 * width,
             "margin": drain - saturation}
+
+
+# Slow and hot crossing
+
+def common_node_deck(corner, width):
+    lib, temperature = CORNERS[corner]
+    lines = [f"* common node of one unit switch, {corner}", f".lib cornerMOSlv.lib {lib}", f".temp {temperature}",
+             f"vg g 0 {VDDA_MIN}", f"vd out 0 {VDDA_MIN - FULL_SCALE * LOAD_MAX}",
+             f"xm1 out g cn 0 sg13_lv_nmos w={microns(width)} l={microns(SWITCH_LENGTH)}",
+             f"iu cn 0 {UNIT_CURRENT:.6e}",
+             ".control", "set num_threads=1", "op", "print v(cn)", ".endc", ".end", ""]
+    return "\n".join(lines), ["v(cn)"]
+
+
+def hot_crossing(switch):
+    """Repeat the headroom check at the slow corner, 85 C and the lowest supply."""
+    print("size: checking headroom at mos_ss, 85 C, 1.14 V", flush=True)
+    text, names = common_node_deck("ss_hot", switch["width_per_unit"])
+    common = read_prints(run_ngspice("hot_common.cir", text), names)["v(cn)"]
+    _, _, point = bias_unit([f".include {UNIT_NETLIST}"], "ss_hot", "hot", common)
+    return {"common": common, "point": point,
+            "cascode_margin": point["cascode_vds"] - point["cascode_vdss"]}
 
 
 # Product cell check
@@ -502,12 +533,15 @@ def monte_carlo_deck(seed, vbn, vcas, drain):
 
 def check_unit(source, cascode, constants, budget):
     print("size: checking build/cells/dac_unit.spice at ss_cold", flush=True)
+
+    # Compare the netlisted sizes with the solution
     cell_source, cell_cascode = netlist_sizes(UNIT_NETLIST)
     for label, solved, drawn in (("source", source, cell_source), ("cascode", cascode, cell_cascode)):
         if any(abs(a - b) > 1e-9 for a, b in zip(solved, drawn)):
             raise SizingError(f"dac_unit {label} is W {drawn[0] * 1e6:.2f} um L {drawn[1] * 1e6:.2f} um, "
                               f"solved W {solved[0] * 1e6:.2f} um L {solved[1] * 1e6:.2f} um")
 
+    # Bias the unit at the lowest common node
     unit_lines = [f".include {UNIT_NETLIST}"]
     vbn, vcas, point = bias_unit(unit_lines, "ss_cold", "check", budget["common_min"])
     for device in ("source", "cascode"):
@@ -542,17 +576,19 @@ def check_unit(source, cascode, constants, budget):
 
 # Report
 
-def report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, check):
+def report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, check, hot):
     point = check["point"]
     lines = ["tekwake-dac unit sizing (make size)", ""]
     lines.append("Pelgrom fit, sg13_lv nmos, mos_tt_mismatch, 27 C, "
                  f"{len(FIT_SEEDS)} seeds x {FIT_COPIES} copies per geometry")
-    lines.append("  W um   L um   sigma_VT mV  sigma_beta %  sigma_Vgs mV  sigma_I %  "
-                 "(sigma_Vgs and sigma_I at 6.4 uA per square)")
+    lines.append("  W um  L um  sigma_VT mV  off fit %  sigma_beta %  off fit %  sigma_Vgs mV  sigma_I %")
     for row in table:
-        lines.append(f"  {row['width'] * 1e6:4.1f}  {row['length'] * 1e6:5.1f}  "
-                     f"{row['sigma_vt'] * 1e3:11.3f}  {row['sigma_beta'] * 100:12.3f}  "
+        lines.append(f"  {row['width'] * 1e6:4.1f}  {row['length'] * 1e6:4.1f}  "
+                     f"{row['sigma_vt'] * 1e3:11.3f}  {row['spread_vt'] * 100:+9.1f}  "
+                     f"{row['sigma_beta'] * 100:12.3f}  {row['spread_beta'] * 100:+9.1f}  "
                      f"{row['sigma_vgs'] * 1e3:12.3f}  {row['sigma_current'] * 100:9.3f}")
+    lines.append(f"  sigma_Vgs at fixed current and sigma_I at fixed gate voltage, "
+                 f"{REPORT_DENSITY * 1e6:.1f} uA per square")
     lines.append(f"  A_VT   fit {a_vt * 1e9:.2f} mV um, kit {kit_values['a_vt'] * 1e9:.2f} mV um")
     lines.append(f"  A_beta fit {a_beta * 1e8:.3f} % um, kit {kit_values['a_beta'] * 1e8:.3f} % um")
     lines.append(f"  kit width and length spreads {kit_values['sigma_w'] * 1e9:.0f} nm and "
@@ -585,10 +621,21 @@ def report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, che
                      f"AD {point[device + '_ad'] * 1e12:.3f} um2")
     name, margin = worst_margin(check["margins"])
     lines.append(f"  worst saturation margin  {margin * 1e3:.1f} mV ({name})")
+    spare = check["margins"]["cascode"] - SATURATION_MARGIN
+    lines.append(f"  cascode margin above {SATURATION_MARGIN * 1e3:.0f} mV  {spare * 1e3:.1f} mV "
+                 f"(common-node dip budget {COMMON_NODE_DIP * 1e3:.0f} mV)")
     lines.append(f"  output resistance        {check['rout'] / 1e6:.0f} Mohm")
     lines.append(f"  sigma(I_u)/I_u           model {check['sigma_model'] * 100:.3f} %, "
                  f"Monte Carlo {check['sigma_mc'] * 100:.3f} % ({check['samples']} units, "
                  f"mean {check['mean_current'] * 1e6:.3f} uA)")
+    hot_point = hot["point"]
+    lines.append("")
+    lines.append("Crossing at mos_ss, 85 C, 1.14 V (not a specification corner)")
+    lines.append(f"  common node {hot['common']:.3f} V with the switch above")
+    lines.append(f"  source V_dsat {hot_point['source_vdss'] * 1e3:.1f} mV, cascode V_dsat "
+                 f"{hot_point['cascode_vdss'] * 1e3:.1f} mV")
+    lines.append(f"  cascode V_DS - V_dsat {hot['cascode_margin'] * 1e3:.1f} mV with the source at "
+                 f"{SATURATION_MARGIN * 1e3:.0f} mV margin")
     return "\n".join(lines) + "\n"
 
 
@@ -599,25 +646,36 @@ def verdict(check):
     name, margin = worst_margin(check["margins"])
     if margin < SATURATION_MARGIN - 1e-3:
         failures.append(f"{name} margin {margin * 1e3:.1f} mV below {SATURATION_MARGIN * 1e3:.0f} mV")
+    if check["margins"]["cascode"] < SATURATION_MARGIN + COMMON_NODE_DIP:
+        failures.append(f"cascode margin {check['margins']['cascode'] * 1e3:.1f} mV leaves less than "
+                        f"{COMMON_NODE_DIP * 1e3:.0f} mV for the common-node dip")
     if check["rout"] < 10e6:
         failures.append(f"output resistance {check['rout'] / 1e6:.1f} Mohm below 10 Mohm")
     return failures
 
 
 def main():
+    # Read the kit's mismatch form
     kit = kit_root()
     prepare(kit)
     kit_values = kit_mismatch(kit)
+
+    # Fit the constants from mismatch runs
     a_vt, a_beta, table = fit_constants(kit_values)
     print(f"size: A_VT {a_vt * 1e9:.2f} mV um, A_beta {a_beta * 1e8:.3f} % um", flush=True)
     constants = dict(kit_values, a_vt=a_vt, a_beta=a_beta)
 
+    # Solve matching and headroom at ss_cold
     budget = headroom()
     source, cascode = size_unit(constants, budget)
     switch = switch_overdrive(budget)
-    check = check_unit(source, cascode, constants, budget)
 
-    text = report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, check)
+    # Check the product cell
+    check = check_unit(source, cascode, constants, budget)
+    hot = hot_crossing(switch)
+
+    # Write the results
+    text = report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, check, hot)
     (BUILD / "size.txt").write_text(text)
     print(text, end="")
     failures = verdict(check)
@@ -630,6 +688,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SizingError, subprocess.TimeoutExpired) as error:
+    except SizingError as error:
         print(f"size: FAIL {error}", flush=True)
         sys.exit(1)

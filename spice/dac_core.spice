@@ -1,65 +1,40 @@
 * dac_core
 
-* Unary slice: latch and eight unit switch pairs
+* Slice of weight 8: latch and switch pair
 .subckt dac_slice8 cn d en pd outp outn vdda vss
-xl d en pd gp gn vdda vss dac_latch
-xs0 cn gp gn outp outn vss dac_switch
-xs1 cn gp gn outp outn vss dac_switch
-xs2 cn gp gn outp outn vss dac_switch
-xs3 cn gp gn outp outn vss dac_switch
-xs4 cn gp gn outp outn vss dac_switch
-xs5 cn gp gn outp outn vss dac_switch
-xs6 cn gp gn outp outn vss dac_switch
-xs7 cn gp gn outp outn vss dac_switch
+xlatch d en pd gp gn vdda vss dac_latch
+xswitch cn gp gn outp outn vss dac_switch
 * estimated wire loads, about 40 um each
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f
 .ends dac_slice8
 
-* Binary slice of weight 4, padded to the unary gate load
+* Slice of weight 4: latch and switch pair
 .subckt dac_slice4 cn d en pd outp outn vdda vss
-xl d en pd gp gn vdda vss dac_latch
-xs0 cn gp gn outp outn vss dac_switch
-xs1 cn gp gn outp outn vss dac_switch
-xs2 cn gp gn outp outn vss dac_switch
-xs3 cn gp gn outp outn vss dac_switch
-xd4 vss gp gn vss vss vss dac_switch
-xd5 vss gp gn vss vss vss dac_switch
-xd6 vss gp gn vss vss vss dac_switch
-xd7 vss gp gn vss vss vss dac_switch
+xlatch d en pd gp gn vdda vss dac_latch
+xswitch cn gp gn outp outn vss dac_switch4
+* estimated wire loads, about 40 um each
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f
 .ends dac_slice4
 
-* Binary slice of weight 2, padded to the unary gate load
+* Slice of weight 2: latch and switch pair
 .subckt dac_slice2 cn d en pd outp outn vdda vss
-xl d en pd gp gn vdda vss dac_latch
-xs0 cn gp gn outp outn vss dac_switch
-xs1 cn gp gn outp outn vss dac_switch
-xd2 vss gp gn vss vss vss dac_switch
-xd3 vss gp gn vss vss vss dac_switch
-xd4 vss gp gn vss vss vss dac_switch
-xd5 vss gp gn vss vss vss dac_switch
-xd6 vss gp gn vss vss vss dac_switch
-xd7 vss gp gn vss vss vss dac_switch
+xlatch d en pd gp gn vdda vss dac_latch
+xswitch cn gp gn outp outn vss dac_switch2
+* estimated wire loads, about 40 um each
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f
 .ends dac_slice2
 
-* Binary slice of weight 1, padded to the unary gate load
+* Slice of weight 1: latch and switch pair
 .subckt dac_slice1 cn d en pd outp outn vdda vss
-xl d en pd gp gn vdda vss dac_latch
-xs0 cn gp gn outp outn vss dac_switch
-xd1 vss gp gn vss vss vss dac_switch
-xd2 vss gp gn vss vss vss dac_switch
-xd3 vss gp gn vss vss vss dac_switch
-xd4 vss gp gn vss vss vss dac_switch
-xd5 vss gp gn vss vss vss dac_switch
-xd6 vss gp gn vss vss vss dac_switch
-xd7 vss gp gn vss vss vss dac_switch
+xlatch d en pd gp gn vdda vss dac_latch
+xswitch cn gp gn outp outn vss dac_switch1
+* estimated wire loads, about 40 um each
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f

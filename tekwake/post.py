@@ -62,17 +62,24 @@ def analyses(deck, kind):
     return found
 
 
-def expected_stop(folder, stop):
+def expected_stops(folder, stop, count=1):
     if stop is not None:
-        return spice_number(stop)
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise PostError(f"{deck} is missing, give --stop")
-    found = analyses(deck, "tran")
-    if len(found) != 1 or len(found[0]) < 2:
-        raise PostError(f"{deck} holds {len(found)} transient analyses, expected one "
-                        "with a stop time, or give --stop")
-    return spice_number(found[0][1])
+        stops = [spice_number(word) for word in stop.split(",")]
+    else:
+        deck = folder / "run.sp"
+        if not deck.is_file():
+            raise PostError(f"{deck} is missing, give --stop")
+        found = analyses(deck, "tran")
+        if any(len(tokens) < 2 for tokens in found):
+            raise PostError(f"{deck} has a transient analysis without a stop time")
+        stops = [spice_number(tokens[1]) for tokens in found]
+    if len(stops) != count:
+        raise PostError(f"expected {count} transient stop times, found {len(stops)}")
+    return stops
+
+
+def expected_stop(folder, stop):
+    return expected_stops(folder, stop)[0]
 
 
 def expected_sweep(folder, sweep):
@@ -164,10 +171,10 @@ def run_function(folder, args):
 
 
 def run_wake(folder, args):
-    stop = expected_stop(folder, args.stop)
+    reference_stop, stop = expected_stops(folder, args.stop, 2)
 
     # Take reference levels from the run never powered down
-    ref = transient(folder, "wake_ref.raw", stop, "wake")
+    ref = transient(folder, "wake_ref.raw", reference_stop, "wake")
     words = [patterns.HOLD - 1, 2 * patterns.HOLD - 1, 3 * patterns.HOLD - 1]
     edges = falling(ref, "wake_ref.raw", [patterns.reading_index(word) for word in words])
     outp = measure.readings(ref["time"], ref["v(outp)"], edges)
@@ -198,7 +205,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tekwake.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop", help="transient stop time, in place of the deck's")
+    parser.add_argument("--stop", help="transient stop times, comma separated, in place of the deck's")
     parser.add_argument("--sweep", help="dc sweep as 'vcode 0 255 1', in place of the deck's")
     args = parser.parse_args(argv)
 

@@ -355,5 +355,6 @@ def test_deck_analyses(tmp_path):
                     "dc vcode 0 255 1\n.endc\n* .dc vother 0 1 1\n.end\n")
     assert post.analyses(deck, "tran") == [["10p", "1.5u"], ["1p", "2n"]]
     assert post.analyses(deck, "dc") == [["vcode", "0", "255", "1"]]
-    with pytest.raises(post.PostError, match="2 transient analyses"):
+    with pytest.raises(post.PostError, match="expected 1 transient stop times, found 2"):
         post.expected_stop(tmp_path, None)
+    assert post.expected_stops(tmp_path, None, 2) == [pytest.approx(1.5e-6), pytest.approx(2e-9)]

@@ -2,7 +2,9 @@
 # clock edge. outn needs 50 ln(256) = 277.26 ns to come within 0.5 LSB, and the
 # first reading after that is at 482.4 ns, 281.4 ns after release.
 bench = "wake"
-deck = ".tran 10p 1.5u"
+deck = ".tran 50p 150n\n.tran 10p 1.5u"
+
+reference_stop_ns = 150
 
 [signal]
 stop_ns = 1500

@@ -1,8 +1,10 @@
 # Run folder without the never-powered-down reference record
 bench = "wake"
-deck = ".tran 10p 1.5u"
+deck = ".tran 50p 150n\n.tran 10p 1.5u"
 corrupt = "remove"
 corrupt_file = "wake_ref.raw"
+
+reference_stop_ns = 150
 
 [signal]
 stop_ns = 1500

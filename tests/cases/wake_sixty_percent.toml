@@ -1,6 +1,8 @@
 # Bias restarts at 60 % of its current
 bench = "wake"
-deck = ".tran 10p 1.5u"
+deck = ".tran 50p 150n\n.tran 10p 1.5u"
+
+reference_stop_ns = 150
 
 [signal]
 stop_ns = 1500

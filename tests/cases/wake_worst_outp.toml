@@ -1,7 +1,9 @@
 # outp recovers with tau 60 ns, outn with 40 ns. outp needs 60 ln(254) = 332.26 ns,
 # so the first reading in band is at 537.4 ns.
 bench = "wake"
-deck = ".tran 10p 1.5u"
+deck = ".tran 50p 150n\n.tran 10p 1.5u"
+
+reference_stop_ns = 150
 
 [signal]
 stop_ns = 1500

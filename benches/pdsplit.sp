@@ -1,0 +1,40 @@
+* power-down current with vddd below vdda
+
+.include ../spice/dac_macro.spice
+.include ../spice/dac_decoder.spice
+.include ../spice/dac_core.spice
+.include ../spice/dac_array.spice
+.include include/drive.spice
+
+.param vdd=1.2 vddd=1.2
+.param vddd_low=1.14
+
+* code 255 held at the low vddd
+vcode0 code0 vss {vddd_low}
+vcode1 code1 vss {vddd_low}
+vcode2 code2 vss {vddd_low}
+vcode3 code3 vss {vddd_low}
+vcode4 code4 vss {vddd_low}
+vcode5 code5 vss {vddd_low}
+vcode6 code6 vss {vddd_low}
+vcode7 code7 vss {vddd_low}
+
+* pd rises once 255 has reached the switches
+vpd pd0 vss pwl(0 0 40n 0 40.1n {vdd})
+
+* vdda pin plus iref pin, 500 ns after pd
+.meas tran pd_ua avg par('(-i(vdda)+i(viref))*1e6') from=540n to=640n
+
+.control
+set num_threads=1
+save v(outp) v(outn) i(vdda) i(viref)
+
+* move vddd, the clock and the reset to the bottom of the vddd range
+alter vddd dc=1.14
+alter vclk pulse = [ 0 1.14 0 50p 50p 2.45n 5n ]
+alter vrst pwl = [ 0 1.14 2n 1.14 2.05n 0 12.5n 0 12.55n 1.14 ]
+tran 200p 640n
+rusage totiter
+.endc
+
+.end

@@ -1,0 +1,46 @@
+Design notes
+============
+
+Each note is a design failure met while building the macro, with its cause and
+the fix that the design now carries.
+
+Static sweep stalled on the bias resistor
+-----------------------------------------
+
+The first bias put a 1.6 kOhm rppd resistor between vbn and the reference
+drains, so that the reference sat at the unit sources' V_DS. The static
+``.dc`` sweep then fell back to gmin stepping at almost every code and took
+over a minute for twenty codes. The cause is the kit's resistor model inside a
+high-impedance bias node. With the resistor replaced by an ideal one in a
+scratch run the sweep converged normally, so the resistor was removed and the
+reference is a plain diode of eight unit sources. The unit current is now about
+2 % below iref / 8, which is a gain error common to every cell (the static run
+at tt shows a 195.6 mV span).
+
+Unit switch fingers made every run slow
+---------------------------------------
+
+The first core gave every unit its own switch pair, 272 pairs with dummies. A
+whole-macro transient of 120 ns took 275 s at tt, and the static sweep about a
+second a code. Each cell now has one switch pair whose width follows its
+weight (4 um per unit), and the binary cells carry dummy devices up to the
+unary gate load. The same transient takes 192 s with the same settling figure.
+
+Latch Wp above Wn barely moves the crossing
+-------------------------------------------
+
+A scratch run at ss_cold with the latch pair swapped (Wp 1 um, Wn 0.6 um) moved
+the switch-gate crossing only from 1.12 V to 1.08 V, because the output stages
+set most of the crossing. The output stage ratio is the sensitive part: with a
+weak pull-up and a strong pull-down the gates cross at 0.27 V and the common
+node of the cell falls from 0.65 V to 0.33 V. That slip is the planted driver
+fault, aimed at the common-node row of the step bench.
+
+Transient tolerance and time step
+---------------------------------
+
+With ``reltol=1e-4`` the step bench needed 22,000 iterations for 120 ns. At the
+default ``reltol`` it needs 11,800 and the settling figure moves by 4 ps
+(1.646 ns against 1.642 ns at tt), so the benches run at the default tolerance
+with Gear integration. A time step argument of 50 ps also capped the largest
+step. The transient benches use 200 ps so that quiet stretches are cheap.

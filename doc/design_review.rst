@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan, and a second set of cases was raised later against
+the same plan. Each finding below is a case that broke the plan, the fix that
+the design carries, and the test or run that covers it. A finding whose cover
+is still missing is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 60 % gate crossing leaves both switches of a pair off at ss_cold, and
+       the common node falls by tens of millivolts.
+     - Serious
+     - The latch driver crosses at least one switch threshold above the common
+       node (1.1 V at ss_cold in the driver run), and the dip is held to 0.07 V.
+     - Rows ``common_node_dip`` and ``common_node_low`` of the step bench at
+       every corner, and the planted fault ``latch_ratio_swapped``.
+   * - DR2
+     - A continuous band on each output reads the clock feed-through at
+       mid-scale as an unsettled wake-up.
+     - Serious
+     - Wake and function read each output once a cycle, 0.1 ns before the next
+       update edge.
+     - ``tests/cases/wake_known.toml`` (edge spikes between readings) and the
+       wake bench.
+   * - DR3
+     - The step is read while the non-updating clock edge kicks the outputs.
+     - Serious
+     - Settling is the last exit from the 0.5 LSB band before the next update
+       edge.
+     - ``tests/cases/step_late_kick.toml`` and the step bench.
+   * - DR4
+     - A code that changes on the rising clk edge races the decoder's input
+       register, whose clock comes after the latch clock buffer.
+     - Minor
+     - Benches change the code on the falling clk edge.
+     - The function bench at every corner. The flow's input delay is not built
+       yet.
+   * - DR5
+     - The power-down budget does not close at ff_hot with vbn alone at vss.
+     - Serious
+     - Both switch gates of every pair are held at vss by the NOR output stages,
+       so each unit leaks through three off devices. Idle current is read
+       500 ns after pd.
+     - Row ``pd_current`` of the power bench at ff_hot. One unit leaks 3.5 nA
+       under its off switches at ff_hot (scratch run of ``make size``'s unit).
+   * - DR6
+     - A swapped output polarity, or a half-span output, passes every
+       measurement.
+     - Serious
+     - Every measurement fails unless v(outp) - v(outn) rises with code over
+       200 mV within 15 %.
+     - ``tests/cases/*_swapped.toml`` and ``*_half_span.toml``.
+   * - DR7
+     - Shunting iref to vss in power-down burns 62.75 uA.
+     - Serious
+     - A transmission gate opens iref, and pd_current counts the iref pin.
+     - Row ``pd_current`` at ff_hot.
+   * - DR8
+     - A sweep cut at code 200, or a transient cut short, still writes a
+       consistent raw file.
+     - Serious
+     - Each measurement checks its record against the deck's sweep and stop
+       time.
+     - ``tests/cases/static_cut_short.toml``, ``step_cut_short.toml``,
+       ``function_cut_short.toml`` and ``wake_cut_short.toml``.
+   * - DR9
+     - The wake slew was budgeted at tt instead of ss_cold.
+     - Minor
+     - The budget uses ss_cold.
+     - Row ``wake`` at ss_cold.
+   * - DR10
+     - The CI time did not fit once the fault phase is counted.
+     - Serious
+     - The fault aims at the step bench, the wake record ends 1.1 us after
+       release, and the wall time of each bench is recorded in the README.
+     - The README's run times.
+   * - DR11
+     - An ideal 8-bit quantiser gives only 54 dBc at exactly 45 MHz.
+     - Minor
+     - The model's tone is 919 cycles in 4096 samples.
+     - Not built yet: the sfdr bench is pending.
+   * - R1
+     - The wake row passes when the bias never restarts or restarts at 60 %
+       current, because the settled level came from the wake record itself.
+     - Serious
+     - Each output is judged against its code-128 level from a clocked run of
+       the same deck that is never powered down, and it must enter and stay in
+       that band.
+     - ``tests/cases/wake_never_restarts.toml`` and
+       ``wake_sixty_percent.toml``, and the wake bench.
+   * - R2
+     - An SFDR record of one settled sample per update cannot see switch skew.
+     - Serious
+     - The model's spectrum must use each cell's fitted switching delay, or the
+       average over each update period, and its test must reproduce a known
+       skew spur.
+     - Not built yet: listed with the model in ``signoff/pending``.
+   * - R3
+     - With vddd below vdda, vdda gates driven from vddd lines leak in
+       power-down.
+     - Serious
+     - Every vdda gate driven from a vddd line (the data complement in each
+       latch, the clock input) is a NOR with pd, whose series pd device cuts
+       the supply path in power-down.
+     - Row ``pd_current_split`` of the pdsplit bench at ff_hot, vdda 1.26 V and
+       vddd 1.14 V with code 255 held.
