@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/dac.toml
 CORNER ?= tt
 
-.PHONY: all netlists array logic size static step wake power function signoff test clean
+.PHONY: all setup netlists array logic size static step wake power function pdsplit signoff test clean
 
 all: netlists array logic
 
@@ -25,17 +25,22 @@ array: spice/dac_array.spice
 spice/dac_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
+# Python packages the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # Transistor benches, one corner
-static step wake power function: all
+static step wake power function pdsplit: setup all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: all
+# Whole sign-off run, every corner, sample and planted fault
+signoff: setup all
 	signoff run $(CONFIG)
 
 -include mk/*.mk
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: setup all
+	$(PYTHON) -m pytest -v tests
 
 clean:
 	rm -rf build

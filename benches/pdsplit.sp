@@ -22,18 +22,21 @@ vcode7 code7 vss {vddd_low}
 * pd rises once 255 has reached the switches
 vpd pd0 vss pwl(0 0 40n 0 40.1n {vdd})
 
-* vdda pin plus iref pin, 500 ns after pd
-.meas tran pd_ua avg par('(-i(vdda)+i(viref))*1e6') from=540n to=640n
-
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdda) i(viref)
+save i(vdda) i(viref)
 
 * move vddd, the clock and the reset to the bottom of the vddd range
 alter vddd dc=1.14
 alter vclk pulse = [ 0 1.14 0 50p 50p 2.45n 5n ]
 alter vrst pwl = [ 0 1.14 2n 1.14 2.05n 0 12.5n 0 12.55n 1.14 ]
 tran 200p 640n
+
+* vdda pin plus iref pin, 500 ns after pd
+meas tran supply_idle avg i(vdda) from=540n to=640n
+meas tran iref_idle avg i(viref) from=540n to=640n
+let pd_ua = (iref_idle - supply_idle) * 1e6
+print pd_ua
 rusage totiter
 .endc
 
