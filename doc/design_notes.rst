@@ -34,7 +34,7 @@ the switch-gate crossing only from 1.12 V to 1.08 V, because the output stages
 set most of the crossing. The output stage ratio is the sensitive part: with a
 weak pull-up and a strong pull-down the gates cross at 0.27 V and the common
 node of the cell falls from 0.65 V to 0.33 V. That slip is the planted driver
-fault, aimed at the common-node row of the step bench.
+fault, aimed at the common-node rows of the driver bench.
 
 Transient tolerance and time step
 ---------------------------------

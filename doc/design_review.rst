@@ -22,8 +22,10 @@ is still missing is listed in ``signoff/pending``.
      - Serious
      - The latch driver crosses at least one switch threshold above the common
        node (1.1 V at ss_cold in the driver run), and the dip is held to 0.07 V.
-     - Rows ``common_node_dip`` and ``common_node_low`` of the step bench at
-       every corner, and the planted fault ``latch_ratio_swapped``.
+     - Rows ``common_node_dip`` and ``common_node_low`` of the driver bench,
+       which also prints the crossing voltage, at every corner, and the
+       planted fault ``latch_ratio_swapped``. The step bench prints the same
+       common node for the whole macro.
    * - DR2
      - A continuous band on each output reads the clock feed-through at
        mid-scale as an unsettled wake-up.
@@ -81,8 +83,9 @@ is still missing is listed in ``signoff/pending``.
    * - DR10
      - The CI time did not fit once the fault phase is counted.
      - Serious
-     - The fault aims at the step bench, the wake record ends 1.1 us after
-       release, and the wall time of each bench is recorded in the README.
+     - The driver fault aims at the 15-second driver bench, the wake record
+       ends 1.1 us after release, and the wall time of the benches is recorded
+       in the README.
      - The README's run times.
    * - DR11
      - An ideal 8-bit quantiser gives only 54 dBc at exactly 45 MHz.

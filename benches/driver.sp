@@ -1,0 +1,70 @@
+* latch driver and switch bench
+
+.include ../spice/dac_array.spice
+
+.param vdd=1.2 vddd=1.2
+
+* supplies, the bench's own kept apart from vdda
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vdd}
+vss vss 0 0
+
+* reference current from vdda through a pmos mirror with real compliance
+iref0 mirror vss 62.75u
+xpref mirror mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
+xpout iref mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
+
+* 200 MHz clock at vddd through 50 ohm, pd low
+vclk clk0 vss pulse(0 {vddd} 0 50p 50p 2.45n 5n)
+rclk clk0 clk 50
+vpd pd0 vss 0
+
+* half of vddd for the clock threshold
+rhalf1 vddd half 1meg
+rhalf2 half vss 1meg
+rpd pd0 pd 50
+
+* data changes just after the rising edges at 10 ns and 20 ns, as the decoder's would
+vdata data vss pwl(0 0 10.5n 0 10.55n {vddd} 20.5n {vddd} 20.55n 0)
+xbuf d data vddd vss sg13g2_buf_2
+
+* one unary slice on cell 5, the other cells held on the outputs as at code 40
+xclk clk pd en clkd vdda vss dac_clkbuf
+xbias iref pd vbn vcas vdda vss dac_bias
+xarray outn outn outn outn outn cn outp outp outp outp outp outp outp outp outp outp outp outp outp outp outp outp
++ outp outp outp outp outp outp outp outp outp outp outp outp vbn vcas vss dac_array
+xlatch d en pd gp gn vdda vss dac_latch
+xswitch cn gp gn outp outn vss dac_switch
+xload outp outn vdda vss dac_load
+
+* latch loads of the other 33 slices, wire loads and pads
+cwen en vss 230f
+cwgp gp vss 8f
+cwgn gn vss 8f
+cwcn cn vss 8f
+cwclkd clkd vss 30f
+cpadp outp vss 2p
+cpadn outn vss 2p
+
+.control
+set num_threads=1
+save v(clk) v(half) v(gp) v(gn) v(cn)
+tran 20p 30n
+
+* crossing of the switch gates and the common node at each update
+meas tran cross_up when v(gp)=v(gn) cross=1 from=12.4n
+meas tran vcross_up find v(gp) at=cross_up
+meas tran cross_down when v(gp)=v(gn) cross=1 from=22.4n
+meas tran vcross_down find v(gp) at=cross_down
+meas tran update_up when v(clk)=v(half) fall=1 from=12n
+meas tran update_down when v(clk)=v(half) fall=1 from=22n
+meas tran vcn_settled find v(cn) at=12.4n
+meas tran vcn_min min v(cn) from=12.4n to=30n
+let vcross_low = min(vcross_up, vcross_down)
+let delay_ns = max(cross_up - update_up, cross_down - update_down) * 1e9
+let vcn_dip = vcn_settled - vcn_min
+print vcross_low delay_ns vcn_dip
+.endc
+
+.end
