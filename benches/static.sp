@@ -105,9 +105,6 @@ option klu
 save v(outp) v(outn)
 dc vcode 0 255 1
 write static.raw v(outp) v(outn)
-let vdiff = v(outp) - v(outn)
-meas dc span find vdiff at=255
-meas dc zero find vdiff at=0
 .endc
 
 .end

@@ -44,3 +44,22 @@ default ``reltol`` it needs 11,800 and the settling figure moves by 4 ps
 (1.646 ns against 1.642 ns at tt), so the benches run at the default tolerance
 with Gear integration. A time step argument of 50 ps also capped the largest
 step. The transient benches use 200 ps so that quiet stretches are cheap.
+
+Clock to crossing over its budget
+---------------------------------
+
+The driver bench measures 0.50 ns at tt and 0.67 ns at ss_cold from the clk pin
+edge to the switch-gate crossing, against 0.4 ns in the timing budget. Most of
+it is the weak latch pmos charging the large output-stage gate and the clock
+buffer's two stages. The settling row still holds with margin (1.92 ns against
+3 ns at ss_cold), so the first cut keeps these sizes. A faster latch, for
+example a buffer between the latch node and the wide output stage, is open.
+
+Static sweep cost
+-----------------
+
+The 256-code ``.dc`` sweep falls back to gmin stepping at about 110 codes of a
+sample, wherever several latches flip at once, and takes 3 to 7 minutes a
+sample. Tightening or loosening ``reltol``, raising ``itl2`` and smoothing the
+code edges did not help (scratch runs over 17 codes). The results at
+``reltol`` 1e-3 and 1e-5 agree to 1e-4 LSB, so the sweep runs at the default.
