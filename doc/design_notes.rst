@@ -58,8 +58,15 @@ example a buffer between the latch node and the wide output stage, is open.
 Static sweep cost
 -----------------
 
-The 256-code ``.dc`` sweep falls back to gmin stepping at about 110 codes of a
-sample, wherever several latches flip at once, and takes 3 to 7 minutes a
-sample. Tightening or loosening ``reltol``, raising ``itl2`` and smoothing the
-code edges did not help (scratch runs over 17 codes). The results at
-``reltol`` 1e-3 and 1e-5 agree to 1e-4 LSB, so the sweep runs at the default.
+The 256-code ``.dc`` sweep falls back to gmin stepping wherever the first
+Newton attempt fails, which is 55 to 225 codes of a tt sample and almost every
+code at ss_cold. A sample takes 3 to 11 minutes at tt and up to 15 at ss_cold,
+so the static rows dominate the CI time. Scratch runs over 17 to 25 codes
+showed that neither ``reltol`` (1e-3 to 1e-5), ``itl2``, ``gmin``,
+``gminsteps``, KLU, smoothed code edges, stub latches nor ideal loads remove
+the fallback. A small deck of one latch, one switch pair and one unit converges
+without it, in about 56 iterations a code. A transient staircase with 2 ns a
+code was about twice as fast at ss_cold. The results at ``reltol`` 1e-3 and
+1e-5 agree to 1e-4 LSB, so the sweep runs at the default. The cause is not
+found yet, and the static bench must get faster before CI runs on a smaller
+machine.

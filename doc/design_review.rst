@@ -53,8 +53,9 @@ is still missing is listed in ``signoff/pending``.
      - Both switch gates of every pair are held at vss by the NOR output stages,
        so each unit leaks through three off devices. Idle current is read
        500 ns after pd.
-     - Row ``pd_current`` of the power bench at ff_hot. One unit leaks 3.5 nA
-       under its off switches at ff_hot (scratch run of ``make size``'s unit).
+     - Row ``pd_current`` of the power bench at ff_hot (2.17 uA). A scratch
+       run outside CI of one dac_unit under an off switch pair at ff_hot gave
+       3.5 nA, 0.9 uA for the array, above the plan's 0.5 uA line.
    * - DR6
      - A swapped output polarity, or a half-span output, passes every
        measurement.

@@ -39,38 +39,48 @@ reaches the switches at the falling edge one cycle later (latency 1.5 cycles).
 
 ## Results
 
-All figures below come from the transistor schematics (no layout is drawn yet),
-each from `signoff sim signoff/dac.toml BENCH --corner CORNER` on this version.
-Static rows are the worst of the row's 20 mismatch samples. The corners are tt
+Every figure below comes from the transistor schematics, because no layout
+is drawn yet. The rows come from a clean-clone run of `.ci/run` on this version
+(`signoff run signoff/dac.toml`, verdict SIGNOFF OPEN). The static rows are the
+worst of the row's 20 mismatch samples at each corner. The corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, -40 C, passives high) and ff_hot (1.26 V, 85 C,
-passives low). A dash is a corner that only the full sign-off run covers.
+passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL, worst of 20 samples | 1.0 LSB | 0.23 LSB | - | - | static |
-| DNL, worst of 20 samples | 0.5 LSB | 0.09 LSB | - | - | static |
-| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.65 ns | 1.92 ns | 1.48 ns | step |
+| INL, worst of 20 samples | 1.0 LSB | 0.23 LSB | 0.28 LSB | 0.19 LSB | static |
+| DNL, worst of 20 samples | 0.5 LSB | 0.09 LSB | 0.11 LSB | 0.07 LSB | static |
+| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.64 ns | 1.92 ns | 1.48 ns | step |
 | Wake-up to mid-scale within 0.5 LSB | 1000 ns | 232 ns | 217 ns | 332 ns | wake |
-| Wake-up, stretch | 300 ns | 232 ns | 217 ns | 332 ns (missed) | wake |
-| Power-down current, vdda and iref pins | 5 uA at ff_hot | 0.10 uA | - | 2.17 uA | power |
-| Power-down current, vddd 1.14 V, code 255 | 5 uA at ff_hot | - | - | 2.12 uA | pdsplit |
-| Active power, 200 MS/s sine | 6 mW at tt | 2.89 mW | - | 3.14 mW | power |
+| Wake-up, stretch | 300 ns | 232 ns | 217 ns | 332 ns, missed | wake |
+| Power-down current, vdda and iref pins | 5 uA | | | 2.17 uA | power |
+| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.12 uA | pdsplit |
+| Active power, 200 MS/s sine | 6 mW | 2.89 mW | | | power |
 | Function, worst settled error | 0.5 LSB | 0.011 LSB | 0.013 LSB | 0.010 LSB | function |
 | Common-node dip of a toggling unary cell | 0.07 V | 0.038 V | 0.029 V | 0.042 V | driver |
-| Lowest common node | 0.57 V | 0.748 V | 0.625 V | 0.870 V | driver |
+| Lowest common node of a toggling unary cell | 0.57 V | 0.748 V | 0.625 V | 0.870 V | driver |
 | Decoder bench failures | 0 | 0 | | | logic |
-| SFDR, model | 50 dBc | not built | | | sfdr |
-| Model agreement | 0.25 LSB | not built | | | agree |
+| SFDR from the model | 50 dBc | not built | | | sfdr |
+| Model against transistors | 0.25 LSB | not built | | | agree |
+| Decoder flow violations and slack | 0 | not built | | | flow |
 
-The differential span is 195.6 mV at tt, 206.9 mV at ss_cold and 182.5 mV at
-ff_hot, within the 15 % that every measurement requires. The switch gates cross
-at 1.15 V at tt and 1.10 V at ss_cold, 0.45 V above the common node there
-(driver bench). From the clk pin edge to that crossing takes 0.50 ns at tt and
-0.67 ns at ss_cold.
+These figures come from single `signoff sim signoff/dac.toml BENCH --corner
+CORNER` runs on the schematics, which gate nothing:
 
-One wake run at tt took 19 minutes of wall time with seven other ngspice runs
-on the same 8 cores. The step bench takes about 3 minutes a corner, the static
-sweep 3 to 7 minutes a sample, and the driver bench 15 seconds.
+- The power-down current at tt is 0.10 uA, and the active power at ff_hot is
+  3.14 mW (power bench).
+- The differential span is 195.6 mV at tt, 206.9 mV at ss_cold and 182.5 mV at
+  ff_hot, within the 15 % that every measurement requires (step bench).
+- The switch gates cross at 1.15 V at tt and 1.10 V at ss_cold, which is
+  0.45 V above the common node at ss_cold (driver bench).
+- From the clk pin edge to that crossing takes 0.50 ns at tt and 0.67 ns at
+  ss_cold (driver bench).
+
+The clean-clone CI run took 77 minutes on 8 cores. Its spec check alone took
+72 minutes, and the 60 static sweeps of 2 to 15 minutes each filled most of
+that time. One wake run took 16 to 19 minutes of wall time with other ngspice
+runs sharing the cores. The step bench takes about 3 minutes a corner and the
+driver bench 15 seconds.
 
 ## Using it
 
