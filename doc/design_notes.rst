@@ -65,8 +65,13 @@ so the static rows dominate the CI time. Scratch runs over 17 to 25 codes
 showed that neither ``reltol`` (1e-3 to 1e-5), ``itl2``, ``gmin``,
 ``gminsteps``, KLU, smoothed code edges, stub latches nor ideal loads remove
 the fallback. A small deck of one latch, one switch pair and one unit converges
-without it, in about 56 iterations a code. A transient staircase with 2 ns a
-code was about twice as fast at ss_cold. The results at ``reltol`` 1e-3 and
+without it, in about 56 iterations a code. Scratch runs at ss_cold over 25
+codes narrowed the cause to the cascoded array. With the latches, buffers,
+bias and loads replaced by linear stand-ins, 9 of 25 codes still fell back.
+With the cascode device also left out of the unit, only the first operating
+point needed gmin stepping, and the 25 codes took 1.9 s instead of 22 s. A
+larger ``itl2`` (500) halved the fallbacks but not the cost. A transient
+staircase with 2 ns a code was about twice as fast at ss_cold. The results at ``reltol`` 1e-3 and
 1e-5 agree to 1e-4 LSB, so the sweep runs at the default. The cause is not
 found yet, and the static bench must get faster before CI runs on a smaller
 machine.
