@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/dac.toml
 CORNER ?= tt
 
-.PHONY: all setup netlists array logic size static step wake power function pdsplit signoff test clean
+.PHONY: all setup netlists array logic bench-netlists size static static-cells step wake power function pdsplit signoff test clean
 
-all: netlists array logic
+all: netlists array logic bench-netlists
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -25,17 +25,36 @@ array: spice/dac_array.spice
 spice/dac_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
+# Core with ammeters for the static cell bench
+bench-netlists: build/bench/dac_core_metered.spice
+
+build/bench/dac_core_metered.spice: spice/dac_core.spice tekwake/static.py
+	$(PYTHON) -m tekwake.static meter $< $@
+
 # Python packages the scripts and tests import
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Transistor benches, one corner
-static step wake power function pdsplit: setup all
+step wake power function pdsplit: setup all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Whole sign-off run, every corner, sample and planted fault
-signoff: setup all
-	signoff run $(CONFIG)
+# Static rows from the cell currents, one corner
+static-cells: setup all
+	signoff sim $(CONFIG) static --corner $(CORNER)
+
+# Whole-core 256-code sweep over the 20 samples, outside CI
+static: setup all
+	signoff sim benches/static_core.toml static_core --corner $(CORNER)
+
+# Whole sign-off run of every configuration, every corner, sample and planted fault
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: setup all layout-gds
+	@status=0; for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 -include mk/*.mk
 

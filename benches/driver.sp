@@ -4,26 +4,17 @@
 
 .param vdd=1.2 vddd=1.2
 
-* supplies, the bench's own kept apart from vdda
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vbench vbench 0 {vdd}
-vss vss 0 0
+* supplies, reference and clock
+.include include/supply.spice
+.include include/clock.spice
 
-* reference current from vdda through a pmos mirror with real compliance
-iref0 mirror vss 62.75u
-xpref mirror mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
-xpout iref mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
-
-* 200 MHz clock at vddd through 50 ohm, pd low
-vclk clk0 vss pulse(0 {vddd} 0 50p 50p 2.45n 5n)
-rclk clk0 clk 50
+* pd held low through 50 ohm
 vpd pd0 vss 0
+rpd pd0 pd 50
 
 * half of vddd for the clock threshold
 rhalf1 vddd half 1meg
 rhalf2 half vss 1meg
-rpd pd0 pd 50
 
 * data changes just after the rising edges at 10 ns and 20 ns, as the decoder's would
 vdata data vss pwl(0 0 10.5n 0 10.55n {vddd} 20.5n {vddd} 20.55n 0)
@@ -65,6 +56,7 @@ let vcross_low = min(vcross_up, vcross_down)
 let delay_ns = max(cross_up - update_up, cross_down - update_down) * 1e9
 let vcn_dip = vcn_settled - vcn_min
 print vcross_low delay_ns vcn_dip
+rusage time totiter
 .endc
 
 .end

@@ -1,20 +1,8 @@
 * transient bench drive
 
-* supplies, the bench's own kept apart from the macro's vdda
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vbench vbench 0 {vdd}
-vss vss 0 0
-
-* reference current from vdda through a pmos mirror with real compliance
-iref0 mirror vss 62.75u
-xpref mirror mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
-xpout irefm mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
-viref irefm iref 0
-
-* 200 MHz clock at vddd, 50 ps edges, 50 ohm source
-vclk clk0 vss pulse(0 {vddd} 0 50p 50p 2.45n 5n)
-rclk clk0 clk 50
+* supplies, reference and clock
+.include supply.spice
+.include clock.spice
 
 * reset pulse that the decoder sees as an edge
 vrst rst0 vss pwl(0 {vddd} 2n {vddd} 2.05n 0 12.5n 0 12.55n {vddd})

@@ -1,29 +1,22 @@
-* static linearity bench
+* whole-core static sweep
 
 .include ../spice/dac_core.spice
 .include ../spice/dac_array.spice
+.include include/supply.spice
 
 * defaults for a run by hand, signoff sets both per corner
 .param vdd=1.2 vddd=1.2
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vss vss 0 0
-
-* reference current from vdda through a pmos mirror with real compliance
-iref0 mirror vss 62.75u
-xpref mirror mirror vdda vdda sg13_lv_pmos w=20u l=1u ng=4
-xpout iref mirror vdda vdda sg13_lv_pmos w=20u l=1u ng=4
-
 * clock held low, so the latches pass the data
-vclk clk0 0 0
+vclk clk0 vss 0
 rclk clk0 clk 50
-vpd pd0 0 0
+vpd pd0 vss 0
 rpd pd0 pd 50
 
+* swept code
+vcode code vss 0
+
 * code lines decoded in the bench, driven by standard cells as the decoder would
-vcode code 0 0
 bt0 t0 0 v={vddd}*u(floor(v(code)/8+1e-3)-0-0.5)
 bt1 t1 0 v={vddd}*u(floor(v(code)/8+1e-3)-1-0.5)
 bt2 t2 0 v={vddd}*u(floor(v(code)/8+1e-3)-2-0.5)
@@ -101,10 +94,12 @@ cclkd clkd vss 20f
 
 .control
 set num_threads=1
-option klu
+option klu noopiter
 save v(outp) v(outn)
 dc vcode 0 255 1
 write static.raw v(outp) v(outn)
+rusage
+rusage totiter
 .endc
 
 .end
