@@ -72,6 +72,41 @@ With the cascode device also left out of the unit, only the first operating
 point needed gmin stepping, and the 25 codes took 1.9 s instead of 22 s. A
 larger ``itl2`` (500) halved the fallbacks but not the cost. A transient
 staircase with 2 ns a code was about twice as fast at ss_cold. The results at ``reltol`` 1e-3 and
-1e-5 agree to 1e-4 LSB, so the sweep runs at the default. The cause is not
-found yet, and the static bench must get faster before CI runs on a smaller
-machine.
+1e-5 agree to 1e-4 LSB, so the sweep runs at the default.
+
+The cost comes from the code change itself. Every new code moves the input of
+one or more latch drivers, whose regenerative nodes Newton cannot cross in one
+step from the old solution, so the point falls back to gmin stepping. On one tt
+mismatch sample the whole-core sweep over 40 codes took 9,496 iterations
+(237 a code) and 181 s of analysis, at about 19 ms an iteration.
+``option noopiter``, which starts gmin stepping at once instead of after 100
+failed Newton iterations, cut the same run to 7,216 iterations and 104 s with
+identical results, so the whole-core deck now uses it. Interpolating the code
+lines between integer codes over eight steps a code made it slower, because
+every flip still needs gmin stepping.
+
+The static rows now come from cell currents instead (see the next note), and
+the whole-core sweep runs over 40 codes in CI as a cross-check and over all
+codes in ``make static``.
+
+Static rows from cell currents
+------------------------------
+
+In DC the 34 cells couple only through the two output nodes, because the bias
+lines carry no DC current to the gates. The static command bench therefore
+holds every latch in one state, replaces the loads' output nodes by one swept
+source, and reads each switch's and each load's current through its own 0 V
+ammeter in a copy of ``dac_core`` that ``python3 -m tekwake.static meter``
+writes at build time. Two sweeps of 27 points, with every cell on outp and then
+on outn, give each cell's current into the output it is steered to as a
+function of that output's voltage. Each code's two output voltages are then
+solved from the load currents. One tt sample takes 465 iterations, 8 s of
+analysis and about 16 s in all, against 10 to 20 minutes for the whole-core
+sweep.
+
+The mismatch draws follow the order of the devices in the flattened netlist,
+so the metered core keeps the instance order of ``dac_core`` and the cell deck
+keeps the order of the whole-core deck's code drivers. On two tt mismatch
+samples the two methods agree to 2e-5 LSB at every one of 40 codes, with INL
+of 0.08 and 0.16 LSB. Row ``static_methods`` holds this agreement at every
+corner.

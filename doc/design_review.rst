@@ -118,3 +118,56 @@ is still missing is listed in ``signoff/pending``.
        the supply path in power-down.
      - Row ``pd_current_split`` of the pdsplit bench at ff_hot, vdda 1.26 V and
        vddd 1.14 V with code 255 held.
+   * - R4
+     - CI took 77 minutes on 8 cores, so a 2-core machine would pass the
+       120-minute limit.
+     - Serious
+     - The static rows come from cell currents, the transient records are
+       shorter, and CI prints the ngspice time of every run and the wall time.
+     - The simulation time that ``.ci/run`` prints at its end, and the
+       per-bench times in the README.
+   * - R5
+     - The whole-core static ``.dc`` sweep costs about 190 Newton iterations a
+       code, because every code flips latch drivers.
+     - Serious
+     - INL and DNL are solved from each cell's current against its output
+       voltage, with every latch holding its state. The whole-core sweep runs
+       over 40 codes in CI and over all codes in ``make static``.
+     - Row ``static_methods`` at every corner, and the ``make static`` results
+       in the README. The cause and the iteration counts are in
+       ``doc/design_notes.rst``.
+   * - R6
+     - The bench supplies, clock and iref mirror were in three copies, and the
+       static copy's mirror had L = 1 um against 2 um.
+     - Minor
+     - ``benches/include/supply.spice`` and ``clock.spice`` hold the set-up
+       that every deck includes.
+     - The benches themselves.
+   * - R7
+     - Headroom at slow process, 85 C and 1.14 V is about 95 mV worse than at
+       ss_cold, and no CI corner covers it.
+     - Serious
+     - The crossing is run outside CI.
+     - ``doc/crossings.rst``.
+   * - R8
+     - The project reads raw files with its own reader where a maintained
+       package exists.
+     - Minor
+     - The own reader stays, because it already checks what that package
+       lacks (finite values, counts against the header, a clear message on a
+       garbled header) and needs only numpy. The README gives the reason.
+     - ``tests/test_rawfile.py``.
+   * - R9
+     - Clock to switch-gate crossing is 0.50 to 0.67 ns against the plan's
+       0.4 ns, and the full-scale step kicks the outputs above vdda before they
+       move.
+     - Minor
+     - Both are printed as figures (``driver.delay_ns`` and ``step.kick_mv``),
+       with no row.
+     - The driver and step benches.
+   * - R10
+     - CI checked that each tool exists but not its version.
+     - Minor
+     - ``.ci/run`` prints the version of every tool it uses and fails on an
+       ngspice older than 45.
+     - ``.ci/run``.

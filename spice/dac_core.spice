@@ -86,8 +86,6 @@ xslice33 c33 d33 en pd outp outn vdda vss dac_slice1
 * estimated wire loads
 cwen en vss 70f
 cwclkd clkd vss 30f
-cwvbn vbn vss 200f
-cwvcas vcas vss 200f
 cwoutp outp vss 100f
 cwoutn outn vss 100f
 .ends dac_core

@@ -20,3 +20,5 @@ Each TOML file here describes one synthetic run folder for `tekwake.post`. The t
 | expect.fails | text that the failure message must contain |
 
 The ngspice_*.sp decks are small behavioural circuits that the tests run through ngspice to check the reader on files that ngspice itself writes.
+
+`placement_garbled.txt` is an array placement file with one garbled line, which `scripts/placement.py` must refuse.
