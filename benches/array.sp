@@ -73,6 +73,8 @@ write array.raw i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i
 let vbn = v(vbn)
 let vcas = v(vcas)
 print vbn vcas
+rusage
+rusage totiter
 .endc
 
 .end

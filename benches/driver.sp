@@ -41,7 +41,9 @@ cpadn outn vss 2p
 .control
 set num_threads=1
 save v(clk) v(half) v(gp) v(gn) v(cn)
-tran 20p 30n
+
+* updates at 12.5 and 22.5 ns, the record kept to 4.5 ns after the second
+tran 20p 27n
 
 * crossing of the switch gates and the common node at each update
 meas tran cross_up when v(gp)=v(gn) cross=1 from=12.4n
@@ -51,12 +53,13 @@ meas tran vcross_down find v(gp) at=cross_down
 meas tran update_up when v(clk)=v(half) fall=1 from=12n
 meas tran update_down when v(clk)=v(half) fall=1 from=22n
 meas tran vcn_settled find v(cn) at=12.4n
-meas tran vcn_min min v(cn) from=12.4n to=30n
+meas tran vcn_min min v(cn) from=12.4n to=27n
 let vcross_low = min(vcross_up, vcross_down)
 let delay_ns = max(cross_up - update_up, cross_down - update_down) * 1e9
 let vcn_dip = vcn_settled - vcn_min
 print vcross_low delay_ns vcn_dip
-rusage time totiter
+rusage
+rusage totiter
 .endc
 
 .end

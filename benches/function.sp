@@ -9,13 +9,17 @@
 
 .param vdd=1.2 vddd=1.2
 
+* pd held low
 vpd pd0 vss 0
 
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 200p 232n
+
+* 40 words, the last one read at 227.5 ns
+tran 200p 230n
 write function.raw v(clk) v(outp) v(outn)
+rusage
 rusage totiter
 .endc
 

@@ -8,6 +8,7 @@
 
 .param vdd=1.2 vddd=1.2
 .param vddd_low=1.14
+.csparam vddd_low={vddd_low}
 
 * code 255 held at the low vddd
 vcode0 code0 vss {vddd_low}
@@ -27,16 +28,19 @@ set num_threads=1
 save i(vdda) i(viref)
 
 * move vddd, the clock and the reset to the bottom of the vddd range
-alter vddd dc=1.14
-alter vclk pulse = [ 0 1.14 0 50p 50p 2.45n 5n ]
-alter vrst pwl = [ 0 1.14 2n 1.14 2.05n 0 12.5n 0 12.55n 1.14 ]
-tran 200p 640n
+alter vddd dc=$&vddd_low
+alter vclk pulse = [ 0 $&vddd_low 0 50p 50p 2.45n 5n ]
+alter vrst pwl = [ 0 $&vddd_low 2n $&vddd_low 2.05n 0 12.5n 0 12.55n $&vddd_low ]
 
-* vdda pin plus iref pin, 500 ns after pd
-meas tran supply_idle avg i(vdda) from=540n to=640n
-meas tran iref_idle avg i(viref) from=540n to=640n
+* transient to 520 ns after pd, with the power bench's 1 ns step limit
+tran 1n 560n
+
+* vdda pin plus iref pin, four clock periods from 500 ns after pd
+meas tran supply_idle avg i(vdda) from=540n to=560n
+meas tran iref_idle avg i(viref) from=540n to=560n
 let pd_ua = (iref_idle - supply_idle) * 1e6
 print pd_ua
+rusage
 rusage totiter
 .endc
 

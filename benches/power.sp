@@ -5,29 +5,32 @@
 .include ../spice/dac_core.spice
 .include ../spice/dac_array.spice
 .include include/drive.spice
-.include patterns/sine.inc
+.include patterns/power.inc
 
 .param vdd=1.2 vddd=1.2
 
-* pd rises after the 64 sine words
-vpd pd0 vss pwl(0 0 360n 0 360.1n {vdd})
+* pd rises after 16 sine updates
+vpd pd0 vss pwl(0 0 115n 0 115.1n {vdd})
 
 .control
 set num_threads=1
 save v(vdda) i(vdda) i(viref)
 
-* transient to 600 ns after pd, idle current taken after 500 ns
-tran 200p 960n
+* transient to 520 ns after pd
+* The 1 ns step limit spares the time points that the powered-down core does not
+* need between clock pin edges, where the edge breakpoints still set the step.
+tran 1n 635n
 
-* vdda pin plus iref pin, active over the sine and idle 500 ns after pd
-meas tran supply_active avg i(vdda) from=40n to=340n
-meas tran iref_active avg i(viref) from=40n to=340n
-meas tran supply_idle avg i(vdda) from=860n to=960n
-meas tran iref_idle avg i(viref) from=860n to=960n
-meas tran vdda_level avg v(vdda) from=40n to=340n
+* vdda pin plus iref pin, active over updates 1 to 16, idle 500 ns after pd
+meas tran supply_active avg i(vdda) from=30n to=110n
+meas tran iref_active avg i(viref) from=30n to=110n
+meas tran supply_idle avg i(vdda) from=615n to=635n
+meas tran iref_idle avg i(viref) from=615n to=635n
+meas tran vdda_level avg v(vdda) from=30n to=110n
 let active_mw = (iref_active - supply_active) * vdda_level * 1e3
 let pd_ua = (iref_idle - supply_idle) * 1e6
 print active_mw pd_ua
+rusage
 rusage totiter
 .endc
 

@@ -9,17 +9,23 @@
 
 .param vdd=1.2 vddd=1.2
 
+* pd held low
 vpd pd0 vss 0
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.xcore.c5)
-tran 200p 120n
-write step.raw v(clk) v(outp) v(outn)
-meas tran vcn_settled find v(xdut.xcore.c5) at=57n
-meas tran vcn_min min v(xdut.xcore.c5) from=57n to=120n
+save v(clk) v(outp) v(outn) v(vdda) v(xdut.xcore.c5)
+
+* three words at 0, 255 and 0, the rising update at 42.5 ns
+tran 200p 75n
+write step.raw v(clk) v(outp) v(outn) v(vdda)
+
+* common node of cell 5 before the rising update, and its lowest level after
+meas tran vcn_settled find v(xdut.xcore.c5) at=42n
+meas tran vcn_min min v(xdut.xcore.c5) from=42n to=75n
 let vcn_dip = vcn_settled - vcn_min
 print vcn_dip
+rusage
 rusage totiter
 .endc
 

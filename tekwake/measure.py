@@ -130,6 +130,14 @@ def settle(time, wave, start, end, final, band):
     return crossing - start
 
 
+def kick(time, outp, outn, supply, start, end):
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    above = np.maximum(outp[window], outn[window]) - supply[window]
+    return float(np.max(above))
+
+
 def endpoint_error(codes, values):
     codes, values = np.asarray(codes), np.asarray(values, float)
     if not (np.any(codes == 0) and np.any(codes == FULL_SCALE)):

@@ -8,7 +8,12 @@ T0 = 20e-9
 EDGE = 50e-12
 BITS = 8
 FULL_SCALE = 255
-HOLD = 6
+
+# Step hold, three words
+# In the six-word step run at ss_cold on the schematic, the level after a full-scale
+# step moved 0.01 LSB from its first word to its sixth, and 0.003 LSB from its third,
+# where the settling target is now read.
+STEP_HOLD = 3
 
 # Walk every thermometer level, toggle every binary bit
 FUNCTION = (
@@ -17,8 +22,11 @@ FUNCTION = (
     + (31, 224)
 )
 
-STEP = (0,) * HOLD + (FULL_SCALE,) * HOLD + (0,) * HOLD
-WAKE_REFERENCE = (0,) * HOLD + (FULL_SCALE,) * HOLD + (128,) * HOLD
+STEP = (0,) * STEP_HOLD + (FULL_SCALE,) * STEP_HOLD + (0,) * STEP_HOLD
+
+# Wake reference, end points once and mid-scale read on its second word
+MID_SCALE = 128
+WAKE_REFERENCE = (0, FULL_SCALE, MID_SCALE, MID_SCALE)
 
 SINE_LENGTH = 64
 SINE_CYCLES = 13
@@ -28,7 +36,13 @@ SINE = tuple(
     for k in range(SINE_LENGTH)
 )
 
-SEQUENCES = {"function": FUNCTION, "step": STEP, "wake_ref": WAKE_REFERENCE, "sine": SINE}
+# Power words, the sine's first 17, held after the last
+# Any 16 consecutive updates of the sine toggle the thermometer lines and binary bits
+# within 6 % of the whole sequence, and updates 1 to 16 within 3 %.
+POWER_WORDS = 17
+POWER = SINE[:POWER_WORDS]
+
+SEQUENCES = {"function": FUNCTION, "step": STEP, "wake_ref": WAKE_REFERENCE, "power": POWER}
 
 
 def rising_edge(k):

@@ -141,7 +141,7 @@ def run_step(folder, args):
     time, vdiff = plot["time"], plot["v(outp)"] - plot["v(outn)"]
 
     # Find both steps and the settled level at the end of each hold
-    rise, fall, end = patterns.HOLD, 2 * patterns.HOLD, 3 * patterns.HOLD
+    rise, fall, end = patterns.STEP_HOLD, 2 * patterns.STEP_HOLD, 3 * patterns.STEP_HOLD
     words = [rise - 1, rise, fall - 1, fall, end - 1]
     edges = falling(plot, "step.raw", [patterns.reading_index(word) for word in words])
     low, high, final = measure.readings(time, vdiff, edges[[0, 2, 4]])
@@ -153,8 +153,15 @@ def run_step(folder, args):
     settle_rise = measure.settle(time, vdiff, edges[0], edges[1] - GUARD, high, band)
     settle_fall = measure.settle(time, vdiff, edges[2], edges[3] - GUARD, final, band)
     log("step", f"rising {settle_rise * 1e9:.3f} ns, falling {settle_fall * 1e9:.3f} ns")
+
+    # Measure the kick above vdda in both step periods
+    outp, outn, supply = plot["v(outp)"], plot["v(outn)"], plot["v(vdda)"]
+    kick_rise = measure.kick(time, outp, outn, supply, edges[0], edges[1] - GUARD)
+    kick_fall = measure.kick(time, outp, outn, supply, edges[2], edges[3] - GUARD)
+    log("step", f"kick above vdda {kick_rise * 1e3:.3f} mV rising, {kick_fall * 1e3:.3f} mV falling")
     return {"settle_ns": max(settle_rise, settle_fall) * 1e9, "settle_rise_ns": settle_rise * 1e9,
-            "settle_fall_ns": settle_fall * 1e9, "span_mv": span * 1e3}
+            "settle_fall_ns": settle_fall * 1e9, "kick_mv": max(kick_rise, kick_fall) * 1e3,
+            "span_mv": span * 1e3}
 
 
 def run_function(folder, args):
@@ -175,7 +182,9 @@ def run_wake(folder, args):
 
     # Take reference levels from the run never powered down
     ref = transient(folder, "wake_ref.raw", reference_stop, "wake")
-    words = [patterns.HOLD - 1, 2 * patterns.HOLD - 1, 3 * patterns.HOLD - 1]
+    sequence = list(patterns.WAKE_REFERENCE)
+    words = [len(sequence) - 1 - sequence[::-1].index(code)
+             for code in (0, patterns.FULL_SCALE, patterns.MID_SCALE)]
     edges = falling(ref, "wake_ref.raw", [patterns.reading_index(word) for word in words])
     outp = measure.readings(ref["time"], ref["v(outp)"], edges)
     outn = measure.readings(ref["time"], ref["v(outn)"], edges)

@@ -100,11 +100,23 @@ def transient(sequence, signal):
         window = (time >= begin) & (time < end)
         kick[window] = signal["kick_lsb"] * gain
     outp, outn = outp + common + kick, outn + common - kick
+
+    # Lift one output above vdda after an update edge
+    for lift in signal.get("lift", []):
+        edge = patterns.update_edge(lift["word"])
+        begin, end = edge + np.array([lift["from_ns"], lift["to_ns"]]) * 1e-9
+        window = (time >= begin) & (time < end)
+        if lift["output"] == "outp":
+            outp = np.where(window, outp + lift["mv"] * 1e-3, outp)
+        else:
+            outn = np.where(window, outn + lift["mv"] * 1e-3, outn)
     if signal.get("swap"):
         outp, outn = outn, outp
 
     vectors = {"time": time, "v(clk)": clock(time, signal.get("clock_shift_ns", 0) * 1e-9),
-               "v(outp)": outp, "v(outn)": outn}
+               "v(outp)": outp, "v(outn)": outn, "v(vdda)": np.full_like(time, VDDA)}
+    for name in signal.get("drop", []):
+        vectors.pop(name)
     if "release_ns" in signal:
         release = signal["release_ns"] * 1e-9
         vectors["v(pd)"] = np.interp(time, [release - RAMP / 2, release + RAMP / 2], [VDDA, 0.0])

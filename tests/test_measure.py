@@ -183,6 +183,28 @@ def test_settle_failures():
         measure.settle(time, wave, 2.5 * NS, 4.9 * NS, 1.0, 0.01)
 
 
+# Kick above vdda
+
+@pytest.mark.parametrize("lift_p, lift_n", [(0.03, 0.02), (0.02, 0.03)])
+def test_kick_either_output(lift_p, lift_n):
+    time = np.linspace(0, 10 * NS, 1001)
+    supply = np.full_like(time, 1.2)
+    outp = 1.2 - 0.1 + np.where((time > 2 * NS) & (time < 2.2 * NS), 0.1 + lift_p, 0.0)
+    outn = 1.2 + np.where((time > 3 * NS) & (time < 3.2 * NS), lift_n, 0.0)
+    assert measure.kick(time, outp, outn, supply, 1 * NS, 5 * NS) == pytest.approx(0.03, abs=1e-12)
+    assert measure.kick(time, outp, outn, supply, 2.5 * NS, 5 * NS) == pytest.approx(lift_n, abs=1e-12)
+
+
+def test_kick_below_supply_and_window():
+    time = np.linspace(0, 10 * NS, 1001)
+    supply = np.full_like(time, 1.14)
+    outp = np.full_like(time, 1.04)
+    outn = np.where(time < 6 * NS, 1.13, 1.2)
+    assert measure.kick(time, outp, outn, supply, 1 * NS, 5 * NS) == pytest.approx(-0.01, abs=1e-12)
+    with pytest.raises(MeasureError, match="fewer than two samples"):
+        measure.kick(time, outp, outn, supply, 1 * NS, 1.005 * NS)
+
+
 # Function error
 
 @pytest.mark.parametrize("low, high", [(0.3, -0.45), (-0.45, 0.3)])
@@ -333,8 +355,8 @@ def test_explicit_expectations(synth, tmp_path):
     step.pop("deck")
     folder = synth["build"](step, tmp_path / "nostep")
     assert post.main(["step", "--dir", str(folder)]) != 0
-    assert post.main(["step", "--dir", str(folder), "--stop", "120n"]) == 0
-    assert post.main(["step", "--dir", str(folder), "--stop", "130n"]) != 0
+    assert post.main(["step", "--dir", str(folder), "--stop", "75n"]) == 0
+    assert post.main(["step", "--dir", str(folder), "--stop", "80n"]) != 0
 
 
 @pytest.mark.parametrize("text, value", [("1.5u", 1.5e-6), ("120n", 1.2e-7), ("10ps", 1e-11),

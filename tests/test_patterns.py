@@ -27,9 +27,11 @@ def test_function_sequence():
 
 
 def test_step_and_wake_sequences():
-    hold = patterns.HOLD
+    hold = patterns.STEP_HOLD
+    assert hold >= 2, "the step target must be read at least one word after the settle window"
     assert patterns.STEP == (0,) * hold + (255,) * hold + (0,) * hold
-    assert patterns.WAKE_REFERENCE == (0,) * hold + (255,) * hold + (128,) * hold
+    assert patterns.WAKE_REFERENCE == (0, 255, 128, 128)
+    assert patterns.MID_SCALE == 128
 
 
 def test_sine_sequence():
@@ -40,6 +42,25 @@ def test_sine_sequence():
     print(f"sine tone in bin {tone}, amplitude {spectrum[tone] / 127.5:.4f} of full scale")
     assert tone == 13
     assert 20 * np.log10(spectrum[tone] / 127.5) == pytest.approx(-1.0, abs=0.05)
+
+
+def activity(words):
+    words = np.array(words)
+    levels, binary = words >> 3, words & 7
+    toggles = np.bitwise_xor(binary[1:], binary[:-1])
+    return np.abs(np.diff(levels)).mean(), np.mean([bin(word).count("1") for word in toggles])
+
+
+def test_power_sequence():
+    assert patterns.POWER == patterns.SINE[:17]
+
+    # Compare updates 1 to 16 with the whole periodic sine
+    whole = activity(patterns.SINE + patterns.SINE[:1])
+    part = activity(patterns.POWER)
+    print(f"thermometer steps {part[0]:.4f} against {whole[0]:.4f}, "
+          f"binary toggles {part[1]:.4f} against {whole[1]:.4f} a word")
+    assert whole == pytest.approx((10.78125, 1.21875), abs=1e-9)
+    assert part == pytest.approx((10.75, 1.1875), abs=1e-9)
 
 
 # Timing contract

@@ -1,9 +1,9 @@
 # outp and outn swapped
 bench = "function"
-deck = ".tran 10p 240n"
+deck = ".tran 10p 230n"
 
 [signal]
-stop_ns = 240
+stop_ns = 230
 swap = true
 
 [expect]

@@ -1,9 +1,9 @@
 # Planted errors of +0.3 LSB at code 100 and -0.45 LSB at code 175, with clock spikes
 bench = "function"
-deck = ".tran 10p 240n"
+deck = ".tran 10p 230n"
 
 [signal]
-stop_ns = 240
+stop_ns = 230
 spike_mv = 1.5
 errors = [[100, 0.3], [175, -0.45]]
 

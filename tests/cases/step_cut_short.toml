@@ -1,9 +1,9 @@
-# Transient that ended at 100 ns although the deck stops at 120 ns
+# Transient that ended at 60 ns although the deck stops at 75 ns
 bench = "step"
-deck = ".tran 10p 120n"
+deck = ".tran 10p 75n"
 
 [signal]
-stop_ns = 100
+stop_ns = 60
 
 [expect]
-fails = "the deck stops at 120.000 ns"
+fails = "the deck stops at 75.000 ns"

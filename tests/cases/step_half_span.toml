@@ -1,9 +1,9 @@
 # Half the full-scale current
 bench = "step"
-deck = ".tran 10p 120n"
+deck = ".tran 10p 75n"
 
 [signal]
-stop_ns = 120
+stop_ns = 75
 span_mv = 100
 
 [expect]

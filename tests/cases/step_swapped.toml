@@ -1,9 +1,9 @@
 # outp and outn swapped
 bench = "step"
-deck = ".tran 10p 120n"
+deck = ".tran 10p 75n"
 
 [signal]
-stop_ns = 120
+stop_ns = 75
 swap = true
 
 [expect]

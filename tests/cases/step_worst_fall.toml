@@ -1,9 +1,9 @@
 # Falling step slower (tau 0.4 ns, 0.3 + 0.4 ln(510) = 2.7938 ns) than the rising one
 bench = "step"
-deck = ".tran 10p 120n"
+deck = ".tran 10p 75n"
 
 [signal]
-stop_ns = 120
+stop_ns = 75
 tau_ns = 0.3
 tau_fall_ns = 0.4
 

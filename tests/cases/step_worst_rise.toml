@@ -1,9 +1,9 @@
 # Rising step slower (tau 0.4 ns) than the falling one
 bench = "step"
-deck = ".tran 10p 120n"
+deck = ".tran 10p 75n"
 
 [signal]
-stop_ns = 120
+stop_ns = 75
 tau_ns = 0.4
 tau_fall_ns = 0.3
 

@@ -1,11 +1,11 @@
-# Transient that ended at 600 ns although the deck stops at 1.5 us
+# Transient that ended at 400 ns although the deck stops at 600 ns
 bench = "wake"
-deck = ".tran 50p 150n\n.tran 10p 1.5u"
-reference_stop_ns = 150
+deck = ".tran 50p 50n\n.tran 10p 600n"
+reference_stop_ns = 50
 
 [signal]
-stop_ns = 600
-release_ns = 201
+stop_ns = 400
+release_ns = 30
 
 [expect]
-fails = "the deck stops at 1500.000 ns"
+fails = "the deck stops at 600.000 ns"

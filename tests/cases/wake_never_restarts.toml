@@ -1,12 +1,12 @@
 # Bias never restarts, so both outputs stay at vdda
 bench = "wake"
-deck = ".tran 50p 150n\n.tran 10p 1.5u"
+deck = ".tran 50p 50n\n.tran 10p 600n"
 
-reference_stop_ns = 150
+reference_stop_ns = 50
 
 [signal]
-stop_ns = 1500
-release_ns = 201
+stop_ns = 600
+release_ns = 30
 current = 0.0
 
 [expect]

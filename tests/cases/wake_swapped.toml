@@ -1,12 +1,12 @@
 # outp and outn swapped in both records
 bench = "wake"
-deck = ".tran 50p 150n\n.tran 10p 1.5u"
+deck = ".tran 50p 50n\n.tran 10p 600n"
 
-reference_stop_ns = 150
+reference_stop_ns = 50
 
 [signal]
-stop_ns = 1500
-release_ns = 201
+stop_ns = 600
+release_ns = 30
 swap = true
 
 [expect]

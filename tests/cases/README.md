@@ -15,6 +15,8 @@ Each TOML file here describes one synthetic run folder for `tekwake.post`. The t
 | signal.spike_mv | common-mode spike on both outputs after every clock edge, gone before the next reading |
 | signal.kick_lsb, kick_word, kick_from_ns, kick_to_ns | differential kick after the update edge of one word |
 | signal.clock_shift_ns | clock moved from its nominal edges |
+| signal.lift | outp or outn lifted by mv from from_ns to to_ns after the update edge of word, one table each |
+| signal.drop | vectors left out of the records, such as v(vdda) |
 | signal.release_ns, current, wake_tau_ns, wake_tau_outp_ns, wake_tau_outn_ns | power-down release, restarted current fraction and recovery of each output |
 | expect.NAME, tolerance | a printed figure and its absolute tolerance |
 | expect.fails | text that the failure message must contain |
