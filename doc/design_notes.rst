@@ -110,3 +110,18 @@ keeps the order of the whole-core deck's code drivers. On two tt mismatch
 samples the two methods agree to 2e-5 LSB at every one of 40 codes, with INL
 of 0.08 and 0.16 LSB. Row ``static_methods`` holds this agreement at every
 corner.
+
+Cascode margin at slow process and 85 C
+---------------------------------------
+
+The crossing runs in ``doc/crossings.rst`` put the unit at slow process, 85 C
+and 1.14 V. Every row holds there, but the cascode keeps only 95 mV above its
+V_dsat in the settled state and about 63 mV at the bottom of the common-node
+dip, against 0.10 V in the headroom budget. The cause is the vcas diode in
+``dac_bias``. It runs at a high overdrive, so its V_GS rises by 75 mV from
+-40 to 85 C, and the source device takes that rise as extra V_DS while the
+cascode loses it. The static and step figures there are normal, so the first
+cut keeps this bias. A vcas taken from a replica of the unit stack, which
+tracks the source's V_dsat, would share the margin between the two devices,
+and about 20 mV more common node (a wider switch pair) would keep 0.10 V for
+each device at the bottom of the dip.

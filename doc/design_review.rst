@@ -84,10 +84,11 @@ is still missing is listed in ``signoff/pending``.
    * - DR10
      - The CI time did not fit once the fault phase is counted.
      - Serious
-     - The driver fault aims at the 15-second driver bench, the wake record
-       ends 1.1 us after release, and the wall time of the benches is recorded
-       in the README.
-     - The README's run times.
+     - The driver fault aims at the 30-second driver bench, the wake record
+       ends 570 ns after release with its settled level from the last 100 ns,
+       and the ngspice time of every bench is recorded in the README.
+     - The README's run times and the simulation time that ``.ci/run``
+       prints.
    * - DR11
      - An ideal 8-bit quantiser gives only 54 dBc at exactly 45 MHz.
      - Minor
@@ -147,7 +148,10 @@ is still missing is listed in ``signoff/pending``.
      - Headroom at slow process, 85 C and 1.14 V is about 95 mV worse than at
        ss_cold, and no CI corner covers it.
      - Serious
-     - The crossing is run outside CI.
+     - The crossing is run outside CI. Every row holds there, but the cascode
+       keeps 95 mV above V_dsat against the 0.10 V budget, because vcas rises
+       75 mV from -40 to 85 C. A vcas from a replica of the unit stack is the
+       proposed fix, not built yet.
      - ``doc/crossings.rst``.
    * - R8
      - The project reads raw files with its own reader where a maintained
