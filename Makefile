@@ -50,10 +50,20 @@ static: setup all
 # Whole sign-off run of every configuration, every corner, sample and planted fault
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed
+# when all have ended, so that the small array run hides under the macro run.
 signoff: setup all layout-gds
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		signoff run $$config || status=1; \
+		{ signoff run $$config >build/signoff-logs/$$name.log 2>&1; echo $$? >build/signoff-logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "make: signoff run $$config printed:"; \
+		cat build/signoff-logs/$$name.log; \
+		test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 -include mk/*.mk
