@@ -188,3 +188,8 @@ def wake(instants, outp, outn, released, ref, stop):
         raise MeasureError(f"outputs drift {drift:.3f} LSB in the last "
                            f"{DRIFT_WINDOW * 1e9:.0f} ns")
     return Wake(float(settled - released), float(drift))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -225,8 +225,7 @@ def main(argv=None):
     except (PostError, MeasureError, RawError) as error:
         print(f"post {args.bench}: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -278,8 +278,7 @@ def main(argv=None):
     except (StaticError, MeasureError, RawError, OSError) as error:
         print(f"static {args.task}: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
