@@ -3,18 +3,11 @@
 * bias mirror from its schematic, not a cell of this configuration
 .include ../build/cells/dac_bias.spice
 
-* defaults for a run by hand, signoff sets vdd per corner
-.param vdd=1.2
+* supplies and the bench reference current
+.include include/supply.spice
 
-* supplies, the bench's own kept apart from vdda
-vdda vdda 0 {vdd}
-vbench vbench 0 {vdd}
-vss vss 0 0
-
-* reference current from vdda through a pmos mirror with real compliance
-iref0 mirror vss 62.75u
-xpref mirror mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
-xpout iref mirror vbench vbench sg13_lv_pmos w=20u l=2u ng=4
+* defaults for a run by hand, signoff sets both per corner
+.param vdd=1.2 vddd=1.2
 
 * power-down held low through 50 ohm
 vpd pd0 vss 0

@@ -8,13 +8,15 @@ bits drive cells of four, two and one unit. Each unit is a cascoded sg13_lv
 NMOS current source of 7.84 uA. Each cell steers its current through one NMOS
 switch pair into two on-chip 50 ohm rppd loads, so each output sinks up to
 2 mA. A high-crossing-point latch driver re-times every switch pair on the
-clock, so both switches of a pair are never off together.
+clock, so both switches of a pair are never off together. The 255 units are
+drawn as a common-centroid array with a dummy ring (`doc/layout.rst`), and
+every bench simulates that array from its extracted netlist.
 
 ```
  code[7:0] ─► dac_decoder (vddd, RTL) ─► 34 dac_latch (vdda) ─► 34 switch pairs ─► outp / outn
  clk ──────► dac_clkbuf ──┬──► latch enable (transparent while clk is low)         │ dac_load, 50 ohm to vdda
                           └──► decoder clock                                       │
- iref ─────► dac_bias ─► vbn, vcas ─► dac_array (255 x dac_unit: 31 x 8 + 4 + 2 + 1)
+ iref ─────► dac_bias ─► vbn, vcas ─► dac_array (255 x dac_unit: 31 x 8 + 4 + 2 + 1, drawn)
  pd ───────► bias, clock buffer and latch output stages
 ```
 
@@ -39,72 +41,140 @@ reaches the switches at the falling edge one cycle later (latency 1.5 cycles).
 
 ## Results
 
-Every figure below comes from the transistor schematics, because no layout
-is drawn yet. The rows come from a clean-clone run of `.ci/run` on this version
-(`signoff run signoff/dac.toml`, verdict SIGNOFF OPEN). The static rows are the
-worst of the row's 20 mismatch samples at each corner. The corners are tt
-(1.2 V, 27 C), ss_cold (1.14 V, -40 C, passives high) and ff_hot (1.26 V, 85 C,
-passives low).
+The rows below come from a clean-clone run of `.ci/run` on this version, which
+ran `signoff run` on `signoff/array.toml` (SIGNOFF PASS) and on
+`signoff/dac.toml` (SIGNOFF OPEN, with only the rows of the model and the
+decoder flow open). The array is the one drawn in Magic, simulated from its
+extracted netlist with capacitance only. Every other block is simulated from
+its schematic, so the netlist column says "schematic, extracted array". The
+static rows are the worst of 20 mismatch samples at each corner. The corners
+are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, passives high) and ff_hot
+(1.26 V, 85 C, passives low).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| INL, worst of 20 samples | 1.0 LSB | 0.23 LSB | 0.28 LSB | 0.19 LSB | static |
-| DNL, worst of 20 samples | 0.5 LSB | 0.09 LSB | 0.11 LSB | 0.07 LSB | static |
-| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.64 ns | 1.92 ns | 1.48 ns | step |
-| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 232 ns | 217 ns | 332 ns | wake |
-| Wake-up, stretch | 300 ns | 232 ns | 217 ns | 332 ns, missed | wake |
-| Power-down current, vdda and iref pins | 5 uA | | | 2.17 uA | power |
-| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.12 uA | pdsplit |
-| Active power, 200 MS/s sine | 6 mW | 2.89 mW | | | power |
-| Function, worst settled error | 0.5 LSB | 0.011 LSB | 0.013 LSB | 0.010 LSB | function |
-| Common-node dip of a toggling unary cell | 0.07 V | 0.038 V | 0.029 V | 0.042 V | driver |
-| Lowest common node of a toggling unary cell | 0.57 V | 0.748 V | 0.625 V | 0.870 V | driver |
-| Decoder bench failures | 0 | 0 | | | logic |
-| SFDR from the model | 50 dBc | not built | | | sfdr |
-| Model against transistors | 0.25 LSB | not built | | | agree |
-| Decoder flow violations and slack | 0 | not built | | | flow |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| INL, worst of 20 samples | 1.0 LSB | 0.22 LSB | 0.27 LSB | 0.19 LSB | static | schematic, extracted array |
+| DNL, worst of 20 samples | 0.5 LSB | 0.12 LSB | 0.15 LSB | 0.10 LSB | static | schematic, extracted array |
+| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.65 ns | 1.92 ns | 1.49 ns | step | schematic, extracted array |
+| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 212 ns | 237 ns | 327 ns | wake | schematic, extracted array |
+| Wake-up, stretch | 300 ns | 212 ns | 237 ns | 327 ns, missed | wake | schematic, extracted array |
+| Power-down current, vdda and iref pins | 5 uA | | | 2.12 uA | power | schematic, extracted array |
+| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.13 uA | pdsplit | schematic, extracted array |
+| Active power, 200 MS/s sine | 6 mW | 2.89 mW | | | power | schematic, extracted array |
+| Function, worst settled error | 0.5 LSB | 0.015 LSB | 0.015 LSB | 0.014 LSB | function | schematic, extracted array |
+| Common-node dip of a toggling unary cell | 0.07 V | 0.016 V | 0.015 V | 0.015 V | driver | schematic, extracted array |
+| Lowest common node of a toggling unary cell | 0.57 V | 0.770 V | 0.640 V | 0.897 V | driver | schematic, extracted array |
+| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.0028 LSB | 0.0001 LSB | 0.0001 LSB | static_check | schematic, extracted array |
+| Array INL alone, worst of 20 samples | 1.0 LSB | 0.20 LSB | 0.24 LSB | 0.17 LSB | array | extracted array |
+| Decoder bench failures | 0 | 0 | | | logic | RTL |
+| SFDR from the model | 50 dBc | not built | | | sfdr | |
+| Model against transistors | 0.25 LSB | not built | | | agree | |
+| Decoder flow violations and slack | 0 | not built | | | flow | |
 
-These figures come from single `signoff sim signoff/dac.toml BENCH --corner
-CORNER` runs on the schematics, which gate nothing:
+The array configuration also passed the kit's DRC deck with no error and LVS
+with 510 devices matched after the shorted dummies are dropped. Both planted
+faults of the macro and the layout fault of the array were caught.
 
-- The power-down current at tt is 0.10 uA, and the active power at ff_hot is
-  3.14 mW (power bench).
-- The differential span is 195.6 mV at tt, 206.9 mV at ss_cold and 182.5 mV at
-  ff_hot, within the 15 % that every measurement requires (step bench).
-- The switch gates cross at 1.15 V at tt and 1.10 V at ss_cold, which is
-  0.45 V above the common node at ss_cold (driver bench).
-- From the clk pin edge to that crossing takes 0.50 ns at tt and 0.67 ns at
-  ss_cold (driver bench).
+The static rows come from the cell currents. A command bench holds every latch
+in one state, sweeps one source on both outputs, reads each cell's and each
+load's current, and solves every code's output voltages from the load
+equations (`doc/design_notes.rst`). Row `static_methods` compares that method
+with the whole-core 256-code sweep of the same seed over 40 codes. The whole
+core's own sweep is `make static`, which was run outside CI on 3 of its 20
+samples at each corner (`signoff sim benches/static_core.toml static_core
+--corner tt,ss_cold,ff_hot --samples 3`), at a sample cost of 4 to 25 minutes.
+The other 17 samples at each corner were not run.
 
-The clean-clone CI run took 77 minutes on 8 cores. Its spec check alone took
-72 minutes, and the 60 static sweeps of 2 to 15 minutes each filled most of
-that time. One wake run took 16 to 19 minutes of wall time with other ngspice
-runs sharing the cores. The step bench takes about 3 minutes a corner and the
-driver bench 15 seconds.
+| Whole-core sweep, 3 samples | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL, worst sample | 0.22 LSB | 0.27 LSB | 0.19 LSB |
+| DNL, worst sample | 0.10 LSB | 0.11 LSB | 0.08 LSB |
+
+These figures, from the same clean-clone run, gate nothing:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Differential span | 195.5 mV | 206.9 mV | 182.4 mV | step |
+| Output kick above vdda during the full-scale step | 90 mV | 80 mV | 100 mV | step |
+| Lowest switch-gate crossing | 1.16 V | 1.11 V | 1.21 V | driver |
+| clk pin edge to switch-gate crossing | 0.50 ns | 0.68 ns | 0.39 ns | driver |
+| Active power at ff_hot | | | 3.13 mW | power |
+
+The crossings of the ranges (slow process at 85 C, fast process at low supply
+or -40 C, passives against transistors, vdda and vddd apart) were run outside
+CI on the schematics, and every binding row held there (`doc/crossings.rst`).
+
+## CI time
+
+The clean-clone run of `.ci/run` took 24 minutes of wall time on 8 cores. Its
+150 ngspice runs printed 161 minutes of elapsed time in all, which bounds
+their CPU time, and every process of the run took 156 core-minutes of CPU
+(`times`). The array configuration ran beside the macro's, so its runs'
+elapsed times include the shared start. The ngspice time of each bench, summed
+over its runs at each corner, was as follows.
+
+| Bench | Runs a corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| static (cell currents) | 20 | 9.4 min | 6.1 min | 5.1 min |
+| static_check (2 samples, cells and whole core) | 4 | 3.4 min | 5.0 min | 1.5 min |
+| array | 20 | 2.9 min | 3.3 min | 2.5 min |
+| step | 1 | 2.8 min | 3.1 min | 2.8 min |
+| wake | 1 | 18.9 min | 20.4 min | 19.3 min |
+| power | 1 | 8.5 min | | 8.4 min |
+| pdsplit | 1 | | | 5.3 min |
+| function | 1 | 9.6 min | 9.9 min | 9.0 min |
+| driver | 1 | 0.5 min | 0.6 min | 0.6 min |
+| driver fault (latch ratio swapped) | 1 | 0.7 min | 0.7 min | 0.6 min |
+
+The wake run is the longest single run, about 20 minutes, so it sets the wall
+time on 8 cores. On 2 cores the same CPU time would take about 80 minutes, an
+estimate that no 2-core run has checked.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem,
-Verilator, Icarus Verilog and Python 3 with pip. You also need `signoff`, the
-project's sign-off command, which judges every row of the specification. Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`.
+Verilator, Icarus Verilog, Magic, netgen, KLayout and Python 3 with pip. You
+also need `signoff`, the project's sign-off command, which judges every row of
+the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, netlists the leaf cells, builds the decoder library and runs `signoff run signoff/dac.toml` |
-| `make test` | The same set-up, then the measurement, sizing and decoder tests with pytest |
+| `make signoff` | Installs the Python packages, netlists the leaf cells, builds the decoder library, draws the array and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | The same set-up without the array, then the measurement, placement, sizing and decoder tests with pytest |
+
+`.ci/run` runs both, prints the version of every tool, fails on an ngspice
+older than 45, and ends with the time of every ngspice run that it finds in
+`build/signoff` (from the `rusage` lines that every deck prints) and the wall
+time.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make size` | Fits the Pelgrom constants from mismatch runs of one unit and solves the matching and headroom relations at ss_cold (see `doc/sizing.rst`) |
-| `make static CORNER=ss_cold` | The 256-code static sweep over the row's mismatch samples |
+| `make static CORNER=ss_cold` | The whole-core 256-code sweep with its latches over the 20 mismatch samples, from `benches/static_core.toml` (4 to 25 minutes a sample) |
+| `make static-cells` | The static rows from the cell currents at `CORNER`, as CI runs them |
+| `make layout` | Draws the array, runs `signoff run signoff/array.toml` (DRC, LVS, extraction and the array bench), then the static and step benches on the extracted array at `CORNER` |
+| `make layout-gds`, `make layout-picture` | The GDS and the schematic for LVS alone, and `doc/layout.png` |
 | `make step`, `make wake`, `make power`, `make function`, `make pdsplit` | One transistor bench at `CORNER` (default tt) |
 | `make logic-bench` | The Icarus self-checking bench of the decoder |
+
+The crossings of the supply and temperature ranges are run with
+`benches/crossings.toml` (see `doc/crossings.rst`).
+
+## Raw files
+
+The benches' raw files are read by the project's own reader
+(`tekwake/rawfile.py`), not by spicelib. A trial of spicelib on this project's
+records raised on files cut inside the data or the header, but read a NaN
+without complaint and raised a bare KeyError on a garbled header line. The own
+reader checks the point and variable counts against the header, refuses
+values that are not finite, names the line it cannot parse, and needs only
+numpy, so it stays, with its tests in `tests/test_rawfile.py`.
 
 ## Layout of the project
 
@@ -113,9 +183,9 @@ Other targets:
 | `cells/` | Leaf cells as xschem schematics |
 | `spice/` | dac_core, dac_macro and the decoder's co-simulation subcircuit as SPICE, and dac_array from `scripts/gen_array.py` |
 | `rtl/` | The decoder and its d_cosim wrapper in SystemVerilog |
-| `benches/` | ngspice decks, with code patterns generated by `python3 -m tekwake.patterns benches/patterns` |
-| `tekwake/` | Raw-file reader, measurements and pattern generator |
-| `scripts/` | Array generator and sizing |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `benches/` | ngspice decks and their shared set-up in `include/`, code patterns generated by `python3 -m tekwake.patterns benches/patterns`, and the configurations of the crossings and of the whole-core sweep |
+| `tekwake/` | Raw-file reader, measurements, the static cell method, the array post script, the run-time report and the pattern generator |
+| `scripts/` | Array netlist generator, sizing, the Magic drawing of the array, its placement check and its picture |
+| `signoff/` | The sign-off configurations of the macro and of the drawn array, the locked limits and the list of open items |
 | `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Sizing, design review and design notes |
+| `doc/` | Sizing, layout, crossings, design review and design notes |
