@@ -76,8 +76,9 @@ def subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def assemble(deck, header, netlist):
+def assemble(deck, header, netlist, base=None):
     """A deck as signoff runs it: models and cells first, the corner's parameters last"""
+    base = Path(base or Path(deck).parent)
     try:
         lines = Path(deck).read_text().split("\n")
         header_text, netlist_text = Path(header).read_text(), Path(netlist).read_text()
@@ -90,7 +91,7 @@ def assemble(deck, header, netlist):
     for line in lines[1:]:
         match = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?\s*$', line)
         if match:
-            path = (Path(deck).parent / match[1]).resolve()
+            path = (base / match[1]).resolve()
             if not path.is_file():
                 raise StaticError(f"{deck} includes {match[1]}, which is missing")
             own = subcircuits(path.read_text())
@@ -104,10 +105,10 @@ def assemble(deck, header, netlist):
     return "\n".join(body + [".end", ""])
 
 
-def simulate(deck, folder, header, netlist, name):
+def simulate(deck, folder, header, netlist, name, base=None):
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    path.write_text(assemble(deck, header, netlist))
+    path.write_text(assemble(deck, header, netlist, base))
     log(f"running {path}")
     with open(folder / f"{name}.log", "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
@@ -231,12 +232,7 @@ def run_check(folder, header, netlist):
     cells, _ = run_cells(folder, header, netlist)
     deck = Path(folder) / "core_check_deck.sp"
     deck.write_text(core_check_deck(CORE_DECK.read_text(), CHECK_CODES))
-    # Includes in the reduced deck still resolve against the bench folder
-    text = deck.read_text()
-    text = re.sub(r'(?im)^(\s*\.include\s+)"?([^"\s/][^"\s]*)"?',
-                  lambda match: f'{match[1]}"{(CORE_DECK.parent / match[2]).resolve()}"', text)
-    deck.write_text(text)
-    simulate(deck, folder, header, netlist, "core")
+    simulate(deck, folder, header, netlist, "core", base=CORE_DECK.parent)
     plot = read(Path(folder) / "static.raw")
     index = plot["v(v-sweep)"]
     if index.shape != (len(CHECK_CODES),) or np.max(np.abs(index - np.arange(index.size))) > 1e-6:
