@@ -11,15 +11,14 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from tekwake import measure
+from tekwake.array import BINARY_WEIGHTS, CELLS, UNARY_CELLS as UNARY, UNITS_PER_UNARY
 from tekwake.measure import MeasureError
 from tekwake.rawfile import RawError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DECK = ROOT / "benches/static_cells.sp"
 CORE_DECK = ROOT / "benches/static_core.sp"
-UNARY = 31
-CELLS = UNARY + 3
-WEIGHTS = np.array([8] * UNARY + [4, 2, 1])
+WEIGHTS = np.array([UNITS_PER_UNARY] * UNARY + list(BINARY_WEIGHTS))
 DROP_SWEEP = (-0.005, 0.125, 0.005)
 CORE_SWEEP = "dc vcode 0 255 1"
 CORE_SOURCE = "vcode code vss 0"
