@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/dac.toml
 CORNER ?= tt
 
-.PHONY: all setup netlists array logic bench-netlists size static static-cells step wake power function pdsplit signoff test clean
+.PHONY: all setup netlists array logic bench-netlists size static static-cells step wake power function pdsplit sfdr agree signoff test clean
 
 all: netlists array logic bench-netlists
 
@@ -37,6 +37,10 @@ setup:
 
 # Transistor benches, one corner
 step wake power function pdsplit: setup all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Model benches, one corner: fits, then the spectrum or the ramp against the transistors
+sfdr agree: setup all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Static rows from the cell currents, one corner

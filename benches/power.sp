@@ -14,6 +14,11 @@ vpd pd0 vss pwl(0 0 115n 0 115.1n {vdd})
 
 .control
 set num_threads=1
+
+* integrate by trapezoids
+* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
+* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
+option method=trap reltol=2e-3
 save v(vdda) i(vdda) i(viref)
 
 * transient to 520 ns after pd

@@ -17,6 +17,11 @@ vpd pd0 vss pwl(0 {asleep*vdd} {release} {asleep*vdd} {release+100p} 0)
 
 .control
 set num_threads=1
+
+* integrate by trapezoids
+* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
+* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
+option method=trap reltol=2e-3
 save v(clk) v(outp) v(outn) v(pd)
 
 * reference levels from a run that is never powered down, mid-scale read at 47.4 ns

@@ -4,184 +4,352 @@ K {}
 V {}
 S {}
 E {}
-T {dac_bias: cascode bias with power-down and wake boost} -200 -340 0 0 0.6 0.6 {}
-C {iopin.sym} -200 -240 0 0 {name=p1 lab=iref}
-C {ipin.sym} -200 -210 0 0 {name=p2 lab=pd}
-C {opin.sym} -200 -180 0 0 {name=p3 lab=vbn}
-C {opin.sym} -200 -150 0 0 {name=p4 lab=vcas}
-C {iopin.sym} -200 -120 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -200 -90 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=lM30t lab=vdda}
-C {lab_pin.sym} 180 0 0 0 {name=lM30g lab=pd}
-C {lab_pin.sym} 220 30 0 1 {name=lM30u lab=pdb}
-C {lab_pin.sym} 220 0 0 1 {name=lM30b lab=vdda}
-T {pd inverter, minimum length} 310 -40 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 150 0 1 {name=lM31t lab=pdb}
-C {lab_pin.sym} 180 180 0 0 {name=lM31g lab=pd}
-C {lab_pin.sym} 220 210 0 1 {name=lM31u lab=vss}
-C {lab_pin.sym} 220 180 0 1 {name=lM31b lab=vss}
-T {pd inverter, minimum length} 310 140 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=M20 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 330 0 1 {name=lM20t lab=iref}
-C {lab_pin.sym} 180 360 0 0 {name=lM20g lab=pdb}
-C {lab_pin.sym} 220 390 0 1 {name=lM20u lab=vbn}
-C {lab_pin.sym} 220 360 0 1 {name=lM20b lab=vss}
-T {iref switch, 6 um for a 0.08 V drop at ss_cold,} 310 320 0 0 0.22 0.22 {}
-T {L 0.3 um cuts its off leakage at ff_hot} 310 338 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=M21 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 510 0 1 {name=lM21t lab=iref}
-C {lab_pin.sym} 180 540 0 0 {name=lM21g lab=pd}
-C {lab_pin.sym} 220 570 0 1 {name=lM21u lab=vbn}
-C {lab_pin.sym} 220 540 0 1 {name=lM21b lab=vdda}
-T {iref switch, carries iref while the pin} 310 500 0 0 0.22 0.22 {}
-T {still sits high at wake} 310 518 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 690 0 1 {name=lM22t lab=vbn}
-C {lab_pin.sym} 180 720 0 0 {name=lM22g lab=pd}
-C {lab_pin.sym} 220 750 0 1 {name=lM22u lab=vss}
-C {lab_pin.sym} 220 720 0 1 {name=lM22b lab=vss}
-T {vbn pull-down, empties the line in a few ns} 310 680 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=lM23t lab=vcas}
-C {lab_pin.sym} 180 900 0 0 {name=lM23g lab=pd}
-C {lab_pin.sym} 220 930 0 1 {name=lM23u lab=vss}
-C {lab_pin.sym} 220 900 0 1 {name=lM23b lab=vss}
-T {vcas pull-down} 310 860 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1080 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1050 0 1 {name=lM24t lab=vdda}
-C {lab_pin.sym} 180 1080 0 0 {name=lM24g lab=pdb}
-C {lab_pin.sym} 220 1110 0 1 {name=lM24u lab=pg}
-C {lab_pin.sym} 220 1080 0 1 {name=lM24b lab=vdda}
-T {holds the PMOS mirror off in power-down} 310 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=lM1t lab=vbn}
-C {lab_pin.sym} 1180 0 0 0 {name=lM1g lab=vbn}
-C {lab_pin.sym} 1220 30 0 1 {name=lM1u lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=lM1b lab=vss}
-T {reference diode, one unit source each, so vbn mirrors 1:1 per unit.} 1310 -40 0 0 0.22 0.22 {}
-T {No cascode here, because a cascoded reference overshoots} 1310 -22 0 0 0.22 0.22 {}
-T {vbn at wake-up while vcas is still low} 1310 -4 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=M2 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 150 0 1 {name=lM2t lab=vbn}
-C {lab_pin.sym} 1180 180 0 0 {name=lM2g lab=vbn}
-C {lab_pin.sym} 1220 210 0 1 {name=lM2u lab=vss}
-C {lab_pin.sym} 1220 180 0 1 {name=lM2b lab=vss}
-T {as M1} 1310 140 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M3 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=lM3t lab=vbn}
-C {lab_pin.sym} 1180 360 0 0 {name=lM3g lab=vbn}
-C {lab_pin.sym} 1220 390 0 1 {name=lM3u lab=vss}
-C {lab_pin.sym} 1220 360 0 1 {name=lM3b lab=vss}
-T {as M1} 1310 320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 540 0 0 {name=M4 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 510 0 1 {name=lM4t lab=vbn}
-C {lab_pin.sym} 1180 540 0 0 {name=lM4g lab=vbn}
-C {lab_pin.sym} 1220 570 0 1 {name=lM4u lab=vss}
-C {lab_pin.sym} 1220 540 0 1 {name=lM4b lab=vss}
-T {as M1} 1310 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=M5 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 1 {name=lM5t lab=vbn}
-C {lab_pin.sym} 1180 720 0 0 {name=lM5g lab=vbn}
-C {lab_pin.sym} 1220 750 0 1 {name=lM5u lab=vss}
-C {lab_pin.sym} 1220 720 0 1 {name=lM5b lab=vss}
-T {as M1} 1310 680 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M6 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=lM6t lab=vbn}
-C {lab_pin.sym} 1180 900 0 0 {name=lM6g lab=vbn}
-C {lab_pin.sym} 1220 930 0 1 {name=lM6u lab=vss}
-C {lab_pin.sym} 1220 900 0 1 {name=lM6b lab=vss}
-T {as M1} 1310 860 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1080 0 0 {name=M7 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1050 0 1 {name=lM7t lab=vbn}
-C {lab_pin.sym} 1180 1080 0 0 {name=lM7g lab=vbn}
-C {lab_pin.sym} 1220 1110 0 1 {name=lM7u lab=vss}
-C {lab_pin.sym} 1220 1080 0 1 {name=lM7b lab=vss}
-T {as M1} 1310 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=M8 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=lM8t lab=vbn}
-C {lab_pin.sym} 1180 1260 0 0 {name=lM8g lab=vbn}
-C {lab_pin.sym} 1220 1290 0 1 {name=lM8u lab=vss}
-C {lab_pin.sym} 1220 1260 0 1 {name=lM8b lab=vss}
-T {as M1} 1310 1220 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M10 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=lM10t lab=pg}
-C {lab_pin.sym} 2180 0 0 0 {name=lM10g lab=vbn}
-C {lab_pin.sym} 2220 30 0 1 {name=lM10u lab=vss}
-C {lab_pin.sym} 2220 0 0 1 {name=lM10b lab=vss}
-T {one unit source, draws I_u for the vcas branch} 2310 -40 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 180 0 0 {name=M11 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 150 0 1 {name=lM11t lab=vdda}
-C {lab_pin.sym} 2180 180 0 0 {name=lM11g lab=pg}
-C {lab_pin.sym} 2220 210 0 1 {name=lM11u lab=pg}
-C {lab_pin.sym} 2220 180 0 1 {name=lM11b lab=vdda}
-T {mirror diode, 8 um / 1 um for a low V_dsat} 2310 140 0 0 0.22 0.22 {}
-T {and little channel-length modulation} 2310 158 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 360 0 0 {name=M12 l=1u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 330 0 1 {name=lM12t lab=vdda}
-C {lab_pin.sym} 2180 360 0 0 {name=lM12g lab=pg}
-C {lab_pin.sym} 2220 390 0 1 {name=lM12u lab=vcas}
-C {lab_pin.sym} 2220 360 0 1 {name=lM12b lab=vdda}
-T {3 I_u into the vcas diode,} 2310 320 0 0 0.22 0.22 {}
-T {stays saturated under vcas at ss_cold} 2310 338 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 540 0 0 {name=M13 l=0.7u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 510 0 1 {name=lM13t lab=vcas}
-C {lab_pin.sym} 2180 540 0 0 {name=lM13g lab=vcas}
-C {lab_pin.sym} 2220 570 0 1 {name=lM13u lab=vss}
-C {lab_pin.sym} 2220 540 0 1 {name=lM13b lab=vss}
-T {vcas diode, V_GS at 3 I_u is the cascode V_GS plus} 2310 500 0 0 0.22 0.22 {}
-T {the source V_dsat plus 0.11 V at ss_cold.} 2310 518 0 0 0.22 0.22 {}
-T {L 0.7 um makes it drift over corners like that sum} 2310 536 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=M40 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=lM40t lab=det}
-C {lab_pin.sym} 3180 0 0 0 {name=lM40g lab=vbn}
-C {lab_pin.sym} 3220 30 0 1 {name=lM40u lab=vss}
-C {lab_pin.sym} 3220 0 0 1 {name=lM40b lab=vss}
-T {wake detector, two unit sources, so det falls} 3310 -40 0 0 0.22 0.22 {}
-T {once vbn passes 60 to 80 % of its final value} 3310 -22 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 180 0 0 {name=M41 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 150 0 1 {name=lM41t lab=det}
-C {lab_pin.sym} 3180 180 0 0 {name=lM41g lab=vbn}
-C {lab_pin.sym} 3220 210 0 1 {name=lM41u lab=vss}
-C {lab_pin.sym} 3220 180 0 1 {name=lM41b lab=vss}
-T {as M40} 3310 140 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 360 0 0 {name=M42 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 330 0 1 {name=lM42t lab=vdda}
-C {lab_pin.sym} 3180 360 0 0 {name=lM42g lab=vss}
-C {lab_pin.sym} 3220 390 0 1 {name=lM42u lab=det}
-C {lab_pin.sym} 3220 360 0 1 {name=lM42b lab=vdda}
-T {detector load, 3 to 5.5 uA, at most a third of the final} 3310 320 0 0 0.22 0.22 {}
-T {current of M40 and M41, so the boost always ends} 3310 338 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 510 0 1 {name=lM43t lab=vdda}
-C {lab_pin.sym} 3180 540 0 0 {name=lM43g lab=det}
-C {lab_pin.sym} 3220 570 0 1 {name=lM43u lab=kick}
-C {lab_pin.sym} 3220 540 0 1 {name=lM43b lab=vdda}
-T {NAND of det and pdb, minimum size} 3310 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 720 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 690 0 1 {name=lM44t lab=vdda}
-C {lab_pin.sym} 3180 720 0 0 {name=lM44g lab=pdb}
-C {lab_pin.sym} 3220 750 0 1 {name=lM44u lab=kick}
-C {lab_pin.sym} 3220 720 0 1 {name=lM44b lab=vdda}
-T {NAND} 3310 680 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 870 0 1 {name=lM45t lab=kick}
-C {lab_pin.sym} 3180 900 0 0 {name=lM45g lab=det}
-C {lab_pin.sym} 3220 930 0 1 {name=lM45u lab=mid}
-C {lab_pin.sym} 3220 900 0 1 {name=lM45b lab=vss}
-T {NAND} 3310 860 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1080 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1050 0 1 {name=lM46t lab=mid}
-C {lab_pin.sym} 3180 1080 0 0 {name=lM46g lab=pdb}
-C {lab_pin.sym} 3220 1110 0 1 {name=lM46u lab=vss}
-C {lab_pin.sym} 3220 1080 0 1 {name=lM46b lab=vss}
-T {NAND} 3310 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1260 0 0 {name=M47 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1230 0 1 {name=lM47t lab=vdda}
-C {lab_pin.sym} 3180 1260 0 0 {name=lM47g lab=kick}
-C {lab_pin.sym} 3220 1290 0 1 {name=lM47u lab=vbn}
-C {lab_pin.sym} 3220 1260 0 1 {name=lM47b lab=vdda}
-T {wake boost, a few hundred uA into vbn until det falls.} 3310 1220 0 0 0.22 0.22 {}
-T {iref must flow whenever pd is low, otherwise vbn decays} 3310 1238 0 0 0.22 0.22 {}
-T {below the trip and the boost fires again} 3310 1256 0 0 0.22 0.22 {}
+T {dac_bias: cascode bias with power-down and wake boost} -200 -560 0 0 0.6 0.6 {}
+C {ipin.sym} -200 -160 0 0 {name=p1 lab=iref}
+C {ipin.sym} -200 0 0 0 {name=p2 lab=pd}
+C {opin.sym} 5600 -40 0 0 {name=p3 lab=vbn}
+C {opin.sym} 5600 0 0 0 {name=p4 lab=vcas}
+C {iopin.sym} -200 -400 0 1 {name=p5 lab=vdda}
+C {iopin.sym} -200 400 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M20 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -100 0 0 {name=M21 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 150 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 -250 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M1 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 150 0 0 {name=M2 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 150 0 0 {name=M3 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 150 0 0 {name=M4 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 150 0 0 {name=M5 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=M6 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 150 0 0 {name=M7 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 150 0 0 {name=M8 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 150 0 0 {name=M10 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -250 0 0 {name=M11 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -250 0 0 {name=M12 l=1u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 150 0 0 {name=M13 l=0.7u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 150 0 0 {name=M40 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 150 0 0 {name=M41 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -250 0 0 {name=M42 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -250 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 -250 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 220 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -250 0 0 {name=M47 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 100 -20 0 0 {name=l1 lab=pdb}
+C {lab_wire.sym} 2920 -180 0 0 {name=l2 lab=pg}
+C {lab_wire.sym} 4320 80 0 0 {name=l3 lab=det}
+C {lab_wire.sym} 4920 -180 0 0 {name=l4 lab=kick}
+C {lab_wire.sym} 4920 130 0 0 {name=l5 lab=mid}
+N 20 -400 20 -280 {}
+N 20 -250 40 -250 {}
+N 40 -400 40 -250 {}
+N 20 180 20 400 {}
+N 20 150 40 150 {}
+N 40 150 40 400 {}
+N -60 -250 -20 -250 {}
+N -60 -250 -60 0 {}
+N -60 0 -60 150 {}
+N -60 150 -20 150 {}
+N -200 0 -60 0 {}
+N -60 -340 -60 -250 {}
+N 20 -220 20 -20 {}
+N 20 -20 20 120 {}
+N 20 -20 100 -20 {}
+N 100 -320 100 -20 {}
+N -200 -160 340 -160 {}
+N 340 -160 340 -130 {}
+N 340 -160 720 -160 {}
+N 720 -160 720 -130 {}
+N 340 -70 340 -40 {}
+N 340 -40 720 -40 {}
+N 720 -70 720 -40 {}
+N 280 -100 300 -100 {}
+N 280 -340 280 -100 {}
+N 640 -100 680 -100 {}
+N 640 -320 640 -100 {}
+N 340 -100 360 -100 {}
+N 360 -400 360 -100 {}
+N 720 -100 740 -100 {}
+N 740 -100 740 400 {}
+N 1120 -40 1120 120 {}
+N 1120 180 1120 400 {}
+N 1120 150 1140 150 {}
+N 1140 150 1140 400 {}
+N 1060 150 1080 150 {}
+N 1060 -340 1060 150 {}
+N 1480 120 1480 150 {}
+N 1480 120 1520 120 {}
+N 1520 -40 1520 120 {}
+N 1520 180 1520 400 {}
+N 1520 150 1540 150 {}
+N 1540 150 1540 400 {}
+N 1640 120 1640 150 {}
+N 1640 120 1680 120 {}
+N 1680 -40 1680 120 {}
+N 1680 180 1680 400 {}
+N 1680 150 1700 150 {}
+N 1700 150 1700 400 {}
+N 1800 120 1800 150 {}
+N 1800 120 1840 120 {}
+N 1840 -40 1840 120 {}
+N 1840 180 1840 400 {}
+N 1840 150 1860 150 {}
+N 1860 150 1860 400 {}
+N 1960 120 1960 150 {}
+N 1960 120 2000 120 {}
+N 2000 -40 2000 120 {}
+N 2000 180 2000 400 {}
+N 2000 150 2020 150 {}
+N 2020 150 2020 400 {}
+N 2120 120 2120 150 {}
+N 2120 120 2160 120 {}
+N 2160 -40 2160 120 {}
+N 2160 180 2160 400 {}
+N 2160 150 2180 150 {}
+N 2180 150 2180 400 {}
+N 2280 120 2280 150 {}
+N 2280 120 2320 120 {}
+N 2320 -40 2320 120 {}
+N 2320 180 2320 400 {}
+N 2320 150 2340 150 {}
+N 2340 150 2340 400 {}
+N 2440 120 2440 150 {}
+N 2440 120 2480 120 {}
+N 2480 -40 2480 120 {}
+N 2480 180 2480 400 {}
+N 2480 150 2500 150 {}
+N 2500 150 2500 400 {}
+N 2600 120 2600 150 {}
+N 2600 120 2640 120 {}
+N 2640 -40 2640 120 {}
+N 2640 180 2640 400 {}
+N 2640 150 2660 150 {}
+N 2660 150 2660 400 {}
+N 720 -40 1120 -40 {}
+N 1120 -40 1520 -40 {}
+N 1520 -40 1680 -40 {}
+N 1680 -40 1840 -40 {}
+N 1840 -40 2000 -40 {}
+N 2000 -40 2160 -40 {}
+N 2160 -40 2320 -40 {}
+N 2320 -40 2480 -40 {}
+N 2480 -40 2640 -40 {}
+N 2640 -40 2860 -40 {}
+N 2860 -40 4260 -40 {}
+N 4260 -40 4420 -40 {}
+N 4420 -40 5320 -40 {}
+N 5320 -40 5600 -40 {}
+N 2860 150 2880 150 {}
+N 2860 -40 2860 150 {}
+N 2920 -180 2920 120 {}
+N 2920 -200 2920 -180 {}
+N 2920 -220 2920 -200 {}
+N 2880 -250 2880 -200 {}
+N 2880 -200 2920 -200 {}
+N 2920 180 2920 400 {}
+N 2920 150 2940 150 {}
+N 2940 150 2940 400 {}
+N 2920 -400 2920 -280 {}
+N 2920 -250 2940 -250 {}
+N 2940 -400 2940 -250 {}
+N 3280 -220 3280 -200 {}
+N 2920 -200 3280 -200 {}
+N 3280 -400 3280 -280 {}
+N 3280 -250 3300 -250 {}
+N 3300 -400 3300 -250 {}
+N 3220 -250 3240 -250 {}
+N 3220 -320 3220 -250 {}
+N 3600 -250 3600 -180 {}
+N 2920 -180 3600 -180 {}
+N 3640 -400 3640 -280 {}
+N 3640 -250 3660 -250 {}
+N 3660 -400 3660 -250 {}
+N 3640 -220 3640 0 {}
+N 3640 0 3640 60 {}
+N 3640 60 3640 120 {}
+N 3600 120 3600 150 {}
+N 3600 120 3640 120 {}
+N 3640 180 3640 400 {}
+N 3640 150 3660 150 {}
+N 3660 150 3660 400 {}
+N 4000 60 4000 120 {}
+N 3640 60 4000 60 {}
+N 4000 180 4000 400 {}
+N 4000 150 4020 150 {}
+N 4020 150 4020 400 {}
+N 3940 150 3960 150 {}
+N 3940 -340 3940 150 {}
+N 3640 0 5600 0 {}
+N 4260 150 4280 150 {}
+N 4260 -40 4260 150 {}
+N 4320 180 4320 400 {}
+N 4320 150 4340 150 {}
+N 4340 150 4340 400 {}
+N 4420 150 4440 150 {}
+N 4420 -40 4420 150 {}
+N 4480 180 4480 400 {}
+N 4480 150 4500 150 {}
+N 4500 150 4500 400 {}
+N 4320 80 4320 120 {}
+N 4320 80 4480 80 {}
+N 4480 80 4480 120 {}
+N 4320 -220 4320 -150 {}
+N 4320 -150 4320 80 {}
+N 4240 -250 4280 -250 {}
+N 4240 -250 4240 400 {}
+N 4320 -400 4320 -280 {}
+N 4320 -250 4340 -250 {}
+N 4340 -400 4340 -250 {}
+N 4320 -150 4840 -150 {}
+N 4840 -250 4840 -150 {}
+N 4840 -250 4880 -250 {}
+N 4840 -150 4840 100 {}
+N 4840 100 4880 100 {}
+N 4920 -220 4920 -180 {}
+N 4920 -180 4920 70 {}
+N 5080 -220 5080 -180 {}
+N 4920 -180 5080 -180 {}
+N 4920 -400 4920 -280 {}
+N 4920 -250 4940 -250 {}
+N 4940 -400 4940 -250 {}
+N 5080 -400 5080 -280 {}
+N 5080 -250 5100 -250 {}
+N 5100 -400 5100 -250 {}
+N 5000 -250 5040 -250 {}
+N 5000 -320 5000 -250 {}
+N 4920 130 4920 190 {}
+N 4920 250 4920 400 {}
+N 4920 100 4940 100 {}
+N 4940 100 4940 220 {}
+N 4940 220 4940 400 {}
+N 4920 220 4940 220 {}
+N 4800 220 4880 220 {}
+N 4800 -320 4800 220 {}
+N 5260 -250 5280 -250 {}
+N 5260 -250 5260 -180 {}
+N 5080 -180 5260 -180 {}
+N 5320 -220 5320 -40 {}
+N 5320 -400 5320 -280 {}
+N 5320 -250 5340 -250 {}
+N 5340 -400 5340 -250 {}
+N -200 -400 20 -400 {}
+N 20 -400 40 -400 {}
+N 40 -400 360 -400 {}
+N 360 -400 2920 -400 {}
+N 2920 -400 2940 -400 {}
+N 2940 -400 3280 -400 {}
+N 3280 -400 3300 -400 {}
+N 3300 -400 3640 -400 {}
+N 3640 -400 3660 -400 {}
+N 3660 -400 4320 -400 {}
+N 4320 -400 4340 -400 {}
+N 4340 -400 4920 -400 {}
+N 4920 -400 4940 -400 {}
+N 4940 -400 5080 -400 {}
+N 5080 -400 5100 -400 {}
+N 5100 -400 5320 -400 {}
+N 5320 -400 5340 -400 {}
+N 5340 -400 5600 -400 {}
+N -200 400 20 400 {}
+N 20 400 40 400 {}
+N 40 400 740 400 {}
+N 740 400 1120 400 {}
+N 1120 400 1140 400 {}
+N 1140 400 1520 400 {}
+N 1520 400 1540 400 {}
+N 1540 400 1680 400 {}
+N 1680 400 1700 400 {}
+N 1700 400 1840 400 {}
+N 1840 400 1860 400 {}
+N 1860 400 2000 400 {}
+N 2000 400 2020 400 {}
+N 2020 400 2160 400 {}
+N 2160 400 2180 400 {}
+N 2180 400 2320 400 {}
+N 2320 400 2340 400 {}
+N 2340 400 2480 400 {}
+N 2480 400 2500 400 {}
+N 2500 400 2640 400 {}
+N 2640 400 2660 400 {}
+N 2660 400 2920 400 {}
+N 2920 400 2940 400 {}
+N 2940 400 3640 400 {}
+N 3640 400 3660 400 {}
+N 3660 400 4000 400 {}
+N 4000 400 4020 400 {}
+N 4020 400 4240 400 {}
+N 4240 400 4320 400 {}
+N 4320 400 4340 400 {}
+N 4340 400 4480 400 {}
+N 4480 400 4500 400 {}
+N 4500 400 4920 400 {}
+N 4920 400 4940 400 {}
+N 4940 400 5600 400 {}
+N -60 -340 280 -340 {}
+N 280 -340 1060 -340 {}
+N 1060 -340 3940 -340 {}
+N 100 -320 640 -320 {}
+N 640 -320 3220 -320 {}
+N 3220 -320 4800 -320 {}
+N 4800 -320 5000 -320 {}
+T {pd inverter,} 90 -290 0 0 0.2 0.2 {}
+T {minimum length} 90 -272 0 0 0.2 0.2 {}
+T {pd inverter,} 90 110 0 0 0.2 0.2 {}
+T {minimum length} 90 128 0 0 0.2 0.2 {}
+T {iref switch, 6 um for a 0.08 V} 790 -140 0 0 0.2 0.2 {}
+T {drop at ss_cold, L 0.3 um cuts} 790 -122 0 0 0.2 0.2 {}
+T {its off leakage at ff_hot} 790 -104 0 0 0.2 0.2 {}
+T {iref switch, carries iref} 410 -140 0 0 0.2 0.2 {}
+T {while the pin still sits} 410 -122 0 0 0.2 0.2 {}
+T {high at wake} 410 -104 0 0 0.2 0.2 {}
+T {vbn pull-down, empties} 1190 110 0 0 0.2 0.2 {}
+T {the line in a few ns} 1190 128 0 0 0.2 0.2 {}
+T {vcas pull-down} 4070 110 0 0 0.2 0.2 {}
+T {holds the PMOS mirror} 3350 -290 0 0 0.2 0.2 {}
+T {off in power-down} 3350 -272 0 0 0.2 0.2 {}
+T {as M1} 1750 110 0 0 0.2 0.2 {}
+T {as M1} 1910 110 0 0 0.2 0.2 {}
+T {as M1} 2070 110 0 0 0.2 0.2 {}
+T {as M1} 2230 110 0 0 0.2 0.2 {}
+T {as M1} 2390 110 0 0 0.2 0.2 {}
+T {as M1} 2550 110 0 0 0.2 0.2 {}
+T {as M1} 2710 110 0 0 0.2 0.2 {}
+T {reference diode, one unit source each, so vbn mirrors 1:1 per unit.} 1540 220 0 0 0.2 0.2 {}
+T {No cascode, because a cascoded reference overshoots vbn} 1540 238 0 0 0.2 0.2 {}
+T {at wake-up while vcas is still low} 1540 256 0 0 0.2 0.2 {}
+T {one unit source, draws} 2990 110 0 0 0.2 0.2 {}
+T {I_u for the vcas branch} 2990 128 0 0 0.2 0.2 {}
+T {mirror diode, 8 um / 1 um} 2990 -290 0 0 0.2 0.2 {}
+T {for a low V_dsat and little} 2990 -272 0 0 0.2 0.2 {}
+T {channel-length modulation} 2990 -254 0 0 0.2 0.2 {}
+T {3 I_u into the vcas diode,} 3710 -290 0 0 0.2 0.2 {}
+T {stays saturated under} 3710 -272 0 0 0.2 0.2 {}
+T {vcas at ss_cold} 3710 -254 0 0 0.2 0.2 {}
+T {vcas diode, V_GS at 3 I_u is the} 3710 110 0 0 0.2 0.2 {}
+T {cascode V_GS plus the source V_dsat} 3710 128 0 0 0.2 0.2 {}
+T {plus 0.11 V at ss_cold. L 0.7 um} 3710 146 0 0 0.2 0.2 {}
+T {makes it drift over corners like} 3710 164 0 0 0.2 0.2 {}
+T {that sum} 3710 182 0 0 0.2 0.2 {}
+T {M40, M41: wake detector, two unit sources,} 4540 110 0 0 0.2 0.2 {}
+T {so det falls once vbn passes 60 to 80 %} 4540 128 0 0 0.2 0.2 {}
+T {of its final value} 4540 146 0 0 0.2 0.2 {}
+T {detector load, 3 to 5.5 uA, at most a} 4390 -290 0 0 0.2 0.2 {}
+T {third of the final current of M40 and} 4390 -272 0 0 0.2 0.2 {}
+T {M41, so the boost always ends} 4390 -254 0 0 0.2 0.2 {}
+T {M43 to M46: NAND of det and pdb, minimum size} 5000 60 0 0 0.2 0.2 {}
+T {wake boost, a few hundred uA into} 5390 -290 0 0 0.2 0.2 {}
+T {vbn until det falls. iref must flow} 5390 -272 0 0 0.2 0.2 {}
+T {whenever pd is low, otherwise vbn} 5390 -254 0 0 0.2 0.2 {}
+T {decays below the trip and the} 5390 -236 0 0 0.2 0.2 {}
+T {boost fires again} 5390 -218 0 0 0.2 0.2 {}
+T {502.9 mV} 5480 -54 0 0 0.2 0.2 {layer=13}
+T {828.9 mV} 5480 4 0 0 0.2 0.2 {layer=13}
+T {62.60 uA from the iref pin} -180 -178 0 0 0.2 0.2 {layer=13}
+T {7.82 uA in each diode} 1540 290 0 0 0.2 0.2 {layer=13}
+T {pg 702.2 mV, 8.05 uA} 2940 -140 0 0 0.2 0.2 {layer=13}
+T {23.80 uA} 3680 30 0 0 0.2 0.2 {layer=13}
+T {3.58 uA, det 32 mV} 4360 -150 0 0 0.2 0.2 {layer=13}
+T {tt operating point at code 128 from the noise bench (signoff sim signoff/dac.toml noise --corner tt), schematic leaves and extracted array} -200 440 0 0 0.2 0.2 {}

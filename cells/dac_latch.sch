@@ -4,133 +4,209 @@ K {}
 V {}
 S {}
 E {}
-T {dac_latch: high-crossing-point latch driver} 0 -160 0 0 0.6 0.6 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=d}
-C {ipin.sym} -200 30 0 0 {name=p2 lab=en}
-C {ipin.sym} -200 60 0 0 {name=p3 lab=pd}
-C {opin.sym} -200 90 0 0 {name=p4 lab=gp}
-C {opin.sym} -200 120 0 0 {name=p5 lab=gn}
-C {iopin.sym} -200 150 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -200 180 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=lM1t lab=vdda}
-C {lab_pin.sym} 180 0 0 0 {name=lM1g lab=pd}
-C {lab_pin.sym} 220 30 0 1 {name=lM1b lab=n1}
-C {lab_pin.sym} 220 0 0 1 {name=lM1k lab=vdda}
-T {pd cuts the supply of the vddd-driven gate} 260 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 1 {name=lM2t lab=n1}
-C {lab_pin.sym} 600 0 0 0 {name=lM2g lab=d}
-C {lab_pin.sym} 640 30 0 1 {name=lM2b lab=db}
-C {lab_pin.sym} 640 0 0 1 {name=lM2k lab=vdda}
-T {complement only needs to settle before en} 680 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=lM3t lab=db}
-C {lab_pin.sym} 1020 0 0 0 {name=lM3g lab=d}
-C {lab_pin.sym} 1060 30 0 1 {name=lM3b lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=lM3k lab=vss}
-T {minimum, not timing critical} 1100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -30 0 1 {name=lM4t lab=db}
-C {lab_pin.sym} 1440 0 0 0 {name=lM4g lab=pd}
-C {lab_pin.sym} 1480 30 0 1 {name=lM4b lab=vss}
-C {lab_pin.sym} 1480 0 0 1 {name=lM4k lab=vss}
-T {holds db low in power-down} 1520 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 1 {name=lM5t lab=qb}
-C {lab_pin.sym} 180 220 0 0 {name=lM5g lab=d}
-C {lab_pin.sym} 220 250 0 1 {name=lM5b lab=sa}
-C {lab_pin.sym} 220 220 0 1 {name=lM5k lab=vss}
-T {input stack overpowers the weak latch pmos} 260 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 190 0 1 {name=lM6t lab=sa}
-C {lab_pin.sym} 600 220 0 0 {name=lM6g lab=en}
-C {lab_pin.sym} 640 250 0 1 {name=lM6b lab=vss}
-C {lab_pin.sym} 640 220 0 1 {name=lM6k lab=vss}
-T {clocked foot, transparent while en high} 680 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 1 {name=lM7t lab=q}
-C {lab_pin.sym} 1020 220 0 0 {name=lM7g lab=db}
-C {lab_pin.sym} 1060 250 0 1 {name=lM7b lab=sb}
-C {lab_pin.sym} 1060 220 0 1 {name=lM7k lab=vss}
-T {mirror of M5} 1100 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 220 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 190 0 1 {name=lM8t lab=sb}
-C {lab_pin.sym} 1440 220 0 0 {name=lM8g lab=en}
-C {lab_pin.sym} 1480 250 0 1 {name=lM8b lab=vss}
-C {lab_pin.sym} 1480 220 0 1 {name=lM8k lab=vss}
-T {mirror of M6} 1520 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 410 0 1 {name=lM9t lab=vdda}
-C {lab_pin.sym} 180 440 0 0 {name=lM9g lab=qb}
-C {lab_pin.sym} 220 470 0 1 {name=lM9b lab=q}
-C {lab_pin.sym} 220 440 0 1 {name=lM9k lab=vdda}
-T {Wp below Wn: slow rise, fast fall, low latch crossing} 260 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 440 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 410 0 1 {name=lM10t lab=q}
-C {lab_pin.sym} 600 440 0 0 {name=lM10g lab=qb}
-C {lab_pin.sym} 640 470 0 1 {name=lM10b lab=vss}
-C {lab_pin.sym} 640 440 0 1 {name=lM10k lab=vss}
-T {strong pull-down of the latch pair} 680 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 1 {name=lM11t lab=vdda}
-C {lab_pin.sym} 1020 440 0 0 {name=lM11g lab=q}
-C {lab_pin.sym} 1060 470 0 1 {name=lM11b lab=qb}
-C {lab_pin.sym} 1060 440 0 1 {name=lM11k lab=vdda}
-T {same as M9} 1100 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 440 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 410 0 1 {name=lM12t lab=qb}
-C {lab_pin.sym} 1440 440 0 0 {name=lM12g lab=q}
-C {lab_pin.sym} 1480 470 0 1 {name=lM12b lab=vss}
-C {lab_pin.sym} 1480 440 0 1 {name=lM12k lab=vss}
-T {same as M10} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=lM13t lab=vdda}
-C {lab_pin.sym} 180 660 0 0 {name=lM13g lab=pd}
-C {lab_pin.sym} 220 690 0 1 {name=lM13b lab=n2}
-C {lab_pin.sym} 220 660 0 1 {name=lM13k lab=vdda}
-T {series header, twice the width of one fast pull-up} 260 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 660 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 630 0 1 {name=lM14t lab=n2}
-C {lab_pin.sym} 600 660 0 0 {name=lM14g lab=qb}
-C {lab_pin.sym} 640 690 0 1 {name=lM14b lab=gn}
-C {lab_pin.sym} 640 660 0 1 {name=lM14k lab=vdda}
-T {strong pull-up: gate rises fast on 60 fF} 680 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=lM15t lab=gn}
-C {lab_pin.sym} 1020 660 0 0 {name=lM15g lab=qb}
-C {lab_pin.sym} 1060 690 0 1 {name=lM15b lab=vss}
-C {lab_pin.sym} 1060 660 0 1 {name=lM15k lab=vss}
-T {weak pull-down: Kp/Kn ratio sets the crossing near 1.1 V at ss_cold} 1100 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 660 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 630 0 1 {name=lM16t lab=gn}
-C {lab_pin.sym} 1440 660 0 0 {name=lM16g lab=pd}
-C {lab_pin.sym} 1480 690 0 1 {name=lM16b lab=vss}
-C {lab_pin.sym} 1480 660 0 1 {name=lM16k lab=vss}
-T {holds the switch gate at vss in power-down} 1520 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 880 0 0 {name=M17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=lM17t lab=vdda}
-C {lab_pin.sym} 180 880 0 0 {name=lM17g lab=pd}
-C {lab_pin.sym} 220 910 0 1 {name=lM17b lab=n3}
-C {lab_pin.sym} 220 880 0 1 {name=lM17k lab=vdda}
-T {same as M13} 260 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 880 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 850 0 1 {name=lM18t lab=n3}
-C {lab_pin.sym} 600 880 0 0 {name=lM18g lab=q}
-C {lab_pin.sym} 640 910 0 1 {name=lM18b lab=gp}
-C {lab_pin.sym} 640 880 0 1 {name=lM18k lab=vdda}
-T {same as M14} 680 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 1 {name=lM19t lab=gp}
-C {lab_pin.sym} 1020 880 0 0 {name=lM19g lab=q}
-C {lab_pin.sym} 1060 910 0 1 {name=lM19b lab=vss}
-C {lab_pin.sym} 1060 880 0 1 {name=lM19k lab=vss}
-T {same as M15} 1100 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 880 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 850 0 1 {name=lM20t lab=gp}
-C {lab_pin.sym} 1440 880 0 0 {name=lM20g lab=pd}
-C {lab_pin.sym} 1480 910 0 1 {name=lM20b lab=vss}
-C {lab_pin.sym} 1480 880 0 1 {name=lM20k lab=vss}
-T {same as M16} 1520 920 0 0 0.25 0.25 {}
-T {d high steers the cell current to outn (gn high).} -200 250 0 0 0.3 0.3 {}
-T {Each output stage is a NOR with pd, so both switch gates sit at vss in power-down with no path from vdda.} -200 280 0 0 0.3 0.3 {}
+T {dac_latch: high-crossing-point latch driver} -320 -620 0 0 0.6 0.6 {}
+C {ipin.sym} -200 -20 0 0 {name=p1 lab=d}
+C {ipin.sym} -200 270 0 0 {name=p2 lab=en}
+C {ipin.sym} -320 -380 0 0 {name=p3 lab=pd}
+C {opin.sym} 3240 -20 0 0 {name=p4 lab=gp}
+C {opin.sym} 2640 -20 0 0 {name=p5 lab=gn}
+C {iopin.sym} -320 -420 0 1 {name=p6 lab=vdda}
+C {iopin.sym} -320 390 0 1 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd cuts the supply of the} 130 -350 0 0 0.2 0.2 {}
+T {vddd-driven gate} 130 -336 0 0 0.2 0.2 {}
+T {complement only needs to} 130 -230 0 0 0.2 0.2 {}
+T {settle before en} 130 -216 0 0 0.2 0.2 {}
+T {minimum, not timing critical} 40 100 0 0 0.2 0.2 {}
+T {holds db low} 410 30 0 0 0.2 0.2 {}
+T {in power-down} 410 44 0 0 0.2 0.2 {}
+N 20 -320 20 -350 {}
+N 20 -350 20 -420 {}
+N 20 -290 20 -260 {}
+N 20 -260 20 -230 {}
+C {lab_wire.sym} 20 -260 0 1 {name=l1 sig_type=std_logic lab=n1}
+N 20 -200 110 -200 {}
+N 110 -200 110 -420 {}
+N 20 -170 20 -20 {}
+N 20 -20 20 30 {}
+N 20 -20 320 -20 {}
+N 320 -20 320 30 {}
+N 20 60 20 90 {}
+N 20 90 20 390 {}
+N 320 60 320 90 {}
+N 320 90 320 390 {}
+N -60 -200 -60 -20 {}
+N -60 -20 -60 60 {}
+N -60 -200 -20 -200 {}
+N -60 60 -20 60 {}
+N -40 -380 -40 -320 {}
+N -40 -320 -20 -320 {}
+N 260 310 260 60 {}
+N 260 60 280 60 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input stack overpowers} 720 30 0 0 0.2 0.2 {}
+T {the weak latch pmos} 720 44 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked foot, transparent while en high} 640 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror of M5} 1120 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror of M6} 1120 150 0 0 0.2 0.2 {}
+N 620 90 620 120 {}
+N 620 120 620 150 {}
+C {lab_wire.sym} 620 120 0 1 {name=l2 sig_type=std_logic lab=sa}
+N 620 180 620 210 {}
+N 620 210 620 390 {}
+N 620 60 700 60 {}
+N 700 60 700 390 {}
+N 1020 90 1020 120 {}
+N 1020 120 1020 150 {}
+C {lab_wire.sym} 1020 120 0 1 {name=l3 sig_type=std_logic lab=sb}
+N 1020 180 1020 210 {}
+N 1020 210 1020 390 {}
+N 1020 60 1100 60 {}
+N 1100 60 1100 390 {}
+N 620 30 620 -110 {}
+N 1020 30 1020 -70 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wp below Wn: slow rise, fast fall,} 1510 -230 0 0 0.2 0.2 {}
+T {low latch crossing} 1510 -216 0 0 0.2 0.2 {}
+T {strong pull-down of the latch pair} 1510 30 0 0 0.2 0.2 {}
+N 1420 -200 1420 -230 {}
+N 1420 -230 1420 -420 {}
+N 1420 60 1420 90 {}
+N 1420 90 1420 390 {}
+N 1420 -170 1420 -70 {}
+N 1420 -70 1420 30 {}
+N 1340 -200 1340 -110 {}
+N 1340 -110 1340 60 {}
+N 1340 -200 1380 -200 {}
+N 1340 60 1380 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M9} 1910 -230 0 0 0.2 0.2 {}
+T {same as M10} 1910 30 0 0 0.2 0.2 {}
+N 1820 -200 1820 -230 {}
+N 1820 -230 1820 -420 {}
+N 1820 60 1820 90 {}
+N 1820 90 1820 390 {}
+N 1820 -170 1820 -110 {}
+N 1820 -110 1820 30 {}
+N 1740 -200 1740 -70 {}
+N 1740 -70 1740 60 {}
+N 1740 -200 1780 -200 {}
+N 1740 60 1780 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series header, twice the width} 2330 -350 0 0 0.2 0.2 {}
+T {of one fast pull-up} 2330 -336 0 0 0.2 0.2 {}
+T {strong pull-up: gate rises} 2330 -230 0 0 0.2 0.2 {}
+T {fast on 60 fF} 2330 -216 0 0 0.2 0.2 {}
+T {weak pull-down: Kp/Kn} 2240 100 0 0 0.2 0.2 {}
+T {ratio sets the crossing} 2240 114 0 0 0.2 0.2 {}
+T {near 1.1 V at ss_cold} 2240 128 0 0 0.2 0.2 {}
+T {holds the switch gate} 2610 30 0 0 0.2 0.2 {}
+T {at vss in power-down} 2610 44 0 0 0.2 0.2 {}
+N 2220 -320 2220 -350 {}
+N 2220 -350 2220 -420 {}
+N 2220 -290 2220 -260 {}
+N 2220 -260 2220 -230 {}
+C {lab_wire.sym} 2220 -260 0 1 {name=l4 sig_type=std_logic lab=n2}
+N 2220 -200 2310 -200 {}
+N 2310 -200 2310 -420 {}
+N 2220 -170 2220 -20 {}
+N 2220 -20 2220 30 {}
+N 2220 -20 2520 -20 {}
+N 2520 -20 2520 30 {}
+N 2220 60 2220 90 {}
+N 2220 90 2220 390 {}
+N 2520 60 2520 90 {}
+N 2520 90 2520 390 {}
+N 2140 -200 2140 -20 {}
+N 2140 -20 2140 60 {}
+N 2140 -200 2180 -200 {}
+N 2140 60 2180 60 {}
+N 2160 -380 2160 -320 {}
+N 2160 -320 2180 -320 {}
+N 2460 310 2460 60 {}
+N 2460 60 2480 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M13} 2930 -350 0 0 0.2 0.2 {}
+T {same as M14} 2930 -230 0 0 0.2 0.2 {}
+T {same as M15} 2840 100 0 0 0.2 0.2 {}
+T {same as M16} 3210 30 0 0 0.2 0.2 {}
+N 2820 -320 2820 -350 {}
+N 2820 -350 2820 -420 {}
+N 2820 -290 2820 -260 {}
+N 2820 -260 2820 -230 {}
+C {lab_wire.sym} 2820 -260 0 1 {name=l5 sig_type=std_logic lab=n3}
+N 2820 -200 2910 -200 {}
+N 2910 -200 2910 -420 {}
+N 2820 -170 2820 -20 {}
+N 2820 -20 2820 30 {}
+N 2820 -20 3120 -20 {}
+N 3120 -20 3120 30 {}
+N 2820 60 2820 90 {}
+N 2820 90 2820 390 {}
+N 3120 60 3120 90 {}
+N 3120 90 3120 390 {}
+N 2740 -200 2740 -20 {}
+N 2740 -20 2740 60 {}
+N 2740 -200 2780 -200 {}
+N 2740 60 2780 60 {}
+N 2760 -380 2760 -320 {}
+N 2760 -320 2780 -320 {}
+N 3060 310 3060 60 {}
+N 3060 60 3080 60 {}
+N -320 -420 3120 -420 {}
+N -320 390 3120 390 {}
+N -320 -380 -280 -380 {}
+N -280 -380 -40 -380 {}
+N -40 -380 2160 -380 {}
+N 2160 -380 2760 -380 {}
+N -280 -380 -280 310 {}
+N -280 310 260 310 {}
+N 260 310 2460 310 {}
+N 2460 310 3060 310 {}
+N -200 -20 -60 -20 {}
+N -60 60 -60 240 {}
+N -60 240 540 240 {}
+N 540 240 540 60 {}
+N 540 60 580 60 {}
+N -200 270 560 270 {}
+N 560 270 960 270 {}
+N 560 270 560 180 {}
+N 560 180 580 180 {}
+N 960 270 960 180 {}
+N 960 180 980 180 {}
+N 320 -20 940 -20 {}
+N 940 -20 940 60 {}
+N 940 60 980 60 {}
+C {lab_wire.sym} 460 -20 0 0 {name=l6 sig_type=std_logic lab=db}
+N 620 -110 1340 -110 {}
+N 1340 -110 1820 -110 {}
+N 1820 -110 2140 -110 {}
+C {lab_wire.sym} 1100 -110 0 0 {name=l7 sig_type=std_logic lab=qb}
+N 1020 -70 1420 -70 {}
+N 1420 -70 1740 -70 {}
+N 1740 -70 2740 -70 {}
+C {lab_wire.sym} 1100 -70 0 0 {name=l8 sig_type=std_logic lab=q}
+N 2520 -20 2640 -20 {}
+N 3120 -20 3240 -20 {}
+T {gn 0 to 1.20 V} 2540 -60 0 0 0.2 0.2 {layer=13}
+T {gp 0 to 1.20 V} 3140 -60 0 0 0.2 0.2 {layer=13}
+T {gp and gn cross at 1.15 V,} 2540 120 0 0 0.2 0.2 {layer=13}
+T {0.49 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
+T {(unary cell)} 2540 148 0 0 0.2 0.2 {layer=13}
+T {q, qb and db swing rail to rail, n1 to n3 sit at 1.20 V. tt figures: schematic netlists, whole-core transient op_tt (codes 120 and 135)} -200 440 0 0 0.2 0.2 {}
+T {d high steers the cell current to outn (gn high).} -320 480 0 0 0.3 0.3 {}
+T {Each output stage is a NOR with pd, so both switch gates sit at vss in power-down with no path from vdda.} -320 501 0 0 0.3 0.3 {}

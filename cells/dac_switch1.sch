@@ -4,35 +4,60 @@ K {}
 V {}
 S {}
 E {}
-T {dac_switch1: binary switch pair of weight 1} 0 -160 0 0 0.6 0.6 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=cn}
-C {ipin.sym} -200 30 0 0 {name=p2 lab=gp}
-C {ipin.sym} -200 60 0 0 {name=p3 lab=gn}
-C {iopin.sym} -200 90 0 0 {name=p4 lab=outp}
-C {iopin.sym} -200 120 0 0 {name=p5 lab=outn}
-C {iopin.sym} -200 150 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=lM1t lab=outp}
-C {lab_pin.sym} 180 0 0 0 {name=lM1g lab=gp}
-C {lab_pin.sym} 220 30 0 1 {name=lM1b lab=cn}
-C {lab_pin.sym} 220 0 0 1 {name=lM1k lab=vss}
-T {4 um per unit, same current density as the unary pair} 260 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 1 {name=lM2t lab=outn}
-C {lab_pin.sym} 600 0 0 0 {name=lM2g lab=gn}
-C {lab_pin.sym} 640 30 0 1 {name=lM2b lab=cn}
-C {lab_pin.sym} 640 0 0 1 {name=lM2k lab=vss}
-T {same as M1} 680 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.4u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=lM3t lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=lM3g lab=gp}
-C {lab_pin.sym} 1060 30 0 1 {name=lM3b lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=lM3k lab=vss}
-T {dummy gate load up to the unary width} 1100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=0.4u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -30 0 1 {name=lM4t lab=vss}
-C {lab_pin.sym} 1440 0 0 0 {name=lM4g lab=gn}
-C {lab_pin.sym} 1480 30 0 1 {name=lM4b lab=vss}
-C {lab_pin.sym} 1480 0 0 1 {name=lM4k lab=vss}
-T {same as M3} 1520 40 0 0 0.25 0.25 {}
-T {Equal current density and equal gate load keep the binary cells in step with the unary ones.} -200 220 0 0 0.3 0.3 {}
+T {dac_switch1: binary switch pair of weight 1} -600 -300 0 0 0.6 0.6 {}
+C {iopin.sym} 100 200 0 1 {name=p1 lab=cn}
+C {ipin.sym} -600 -80 0 0 {name=p2 lab=gp}
+C {ipin.sym} 940 -80 0 1 {name=p3 lab=gn}
+C {iopin.sym} -60 -160 0 1 {name=p4 lab=outp}
+C {iopin.sym} 400 -160 0 0 {name=p5 lab=outn}
+C {iopin.sym} -600 280 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 1 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um per unit, same current} -250 50 0 0 0.2 0.2 {}
+T {density as the unary pair} -250 64 0 0 0.2 0.2 {}
+T {same as M1} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=M3 l=0.4u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the missing width,} -360 -60 0 0 0.2 0.2 {}
+T {its channel forms early} -360 -46 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 0 0 1 {name=M4 l=0.4u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M3} 800 -60 0 0 0.2 0.2 {}
+N -60 -160 20 -160 {}
+N 20 -160 20 -30 {}
+N 400 -160 320 -160 {}
+N 320 -160 320 -30 {}
+N 20 30 20 80 {}
+N 20 80 170 80 {}
+N 170 80 320 80 {}
+N 320 80 320 30 {}
+N 170 80 170 200 {}
+N 170 200 100 200 {}
+N -600 -80 -440 -80 {}
+N -440 -80 -60 -80 {}
+N -60 -80 -60 0 {}
+N -60 0 -20 0 {}
+N -440 -80 -440 0 {}
+N -440 0 -420 0 {}
+N 940 -80 780 -80 {}
+N 780 -80 400 -80 {}
+N 400 -80 400 0 {}
+N 400 0 360 0 {}
+N 780 -80 780 0 {}
+N 780 0 760 0 {}
+N 20 0 80 0 {}
+N 80 0 320 0 {}
+N 80 0 80 280 {}
+N -380 -30 -380 0 {}
+N -380 0 -380 30 {}
+N -380 30 -380 280 {}
+N 720 -30 720 0 {}
+N 720 0 720 30 {}
+N 720 30 720 280 {}
+N -600 280 -380 280 {}
+N -380 280 80 280 {}
+N 80 280 720 280 {}
+T {cn 0.787 V, dips to 0.750 V as it switches} 180 100 0 0 0.2 0.2 {layer=13}
+T {gp, gn: 0 to 1.20 V, cross at} -560 -150 0 0 0.2 0.2 {layer=13}
+T {1.11 V, 0.54 ns after clk falls} -560 -136 0 0 0.2 0.2 {layer=13}
+T {1.148 V} 30 -130 0 0 0.2 0.2 {layer=13}
+T {1.154 V} 250 -130 0 0 0.2 0.2 {layer=13}
+T {The dummy gate load brings the binary switch gates within 15 to 40 ps of the unary ones at tt.} -600 330 0 0 0.3 0.3 {}

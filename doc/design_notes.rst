@@ -125,3 +125,95 @@ cut keeps this bias. A vcas taken from a replica of the unit stack, which
 tracks the source's V_dsat, would share the margin between the two devices,
 and about 20 mV more common node (a wider switch pair) would keep 0.10 V for
 each device at the bottom of the dip.
+
+Model's first period started from the reset code
+------------------------------------------------
+
+The first model bench started its clock at the first numbered rising edge,
+20 ns, after the reset pulse. The decoder then still held the reset code 128
+at the first update, so the model switched from 128 to the ramp's first word
+one period later than the transistors, which had been clocked from time zero.
+On the first tt agreement run the settled readings agreed to 0.004 LSB, but
+the first word's period mean differed by 4.9 LSB. The model bench now runs
+the clock from time zero and pulses the reset from 2 to 12.5 ns as
+``benches/include/drive.spice`` does, and the period means of all 64 words
+agree to 0.07 LSB on the same three samples.
+
+Whole-macro transients set the CI time
+--------------------------------------
+
+The agreement bench adds nine 350 ns transients of the whole macro. One took
+382 s of analysis at tt with Gear integration at the default tolerance,
+13,171 time points of which 3,196 were rejected, at about 9 ms an iteration.
+Nine such runs would take the CI sum well past 200 core-minutes. A 90 ns cut
+of the same deck took 97 s with Gear at reltol 1e-3, 74 s with Gear at 2e-3
+and 58 s with trapezoidal integration at 2e-3, whose readings differed from
+Gear's by 0.0001 LSB. On the step bench at tt, trapezoids at 2e-3 took 42 s
+instead of 67 s and moved the settling time from 1.647 to 1.655 ns and the
+kick from 89.7 to 90.0 mV. ``trtol=20`` changed nothing. The whole-macro
+transient decks and the fit deck's switching run now integrate by
+trapezoids at reltol 2e-3. The DC benches keep the defaults.
+
+Flow DRC flags density on a bare block
+--------------------------------------
+
+The stock ``make drc`` of the routed decoder reported 15 errors, all of them
+density and window coverage rules over the 130 um block, which the chip's fill
+meets. The flow bench therefore runs the kit's whole KLayout rule deck with its
+antenna rules and without density. That deck also covers the via enclosure
+rules that the detailed router leaves out, and it found no marker on the
+routed decoder.
+
+Binary cells switch late
+------------------------
+
+The model fits showed the binary cells switching well after the unary ones.
+In the sfdr bench at tt (five samples, schematic leaves with the extracted
+array) the step-equivalent instants after the clk edge were about 620 ps for
+the unary cells, 650 ps for the 4-unit cell, 690 ps for the 2-unit cell and
+770 ps for the 1-unit cell, a spread of 142 to 155 ps against the 10 ps
+budget.
+
+Part of the cause was the binary switch pairs' dummy devices, which made up
+the unary gate width with drain, source and body on vss. Such a dummy forms
+its channel once its gate passes the threshold, so it loads the latch driver
+over most of the swing, while a real switch, whose source sits on cn near
+0.79 V, forms its channel only near the top. In a run of the fit deck's
+switching transient at tt (sample 1), the 4-, 2- and 1-unit cells crossed their
+gates 63, 97 and 109 to 126 ps after the unary cells. The dummies are now half
+the missing width (8, 12 and 14 um), which leaves that lag at 15, 24 and 24 to
+42 ps. Dummies with drain and source on cn, or with their gates off the driver,
+made the 2-unit cell's current too slow to settle within 3 ns of the edge. With
+the half-width dummies the sfdr bench at tt gives a spread of 118 to 127 ps and
+66.2 to 68.0 dBc (65.1 to 68.0 dBc before). The driver and static figures at tt
+did not change, and the step settled in 1.61 ns instead of 1.65 ns.
+
+The rest comes from the drawn array. In its extracted netlist the common node of
+the 2- and 1-unit cells carries 50 and 57 fF per unit of current, against about
+25 fF for a unary cell, much of it coupling between neighbouring cn nets. The
+row ``cell_skew`` therefore stays open. Closing it needs cn routing for the
+binary cells with the unary capacitance per unit, or faster drivers for them.
+
+Wake-up tail after the boost
+----------------------------
+
+The stretch row ``wake_fast`` asks for 300 ns, and the wake bench gives 212 ns
+at tt, 237 ns at ss_cold and 327 to 332 ns at ff_hot. The boost ends once the
+detector's two unit sources outrun the fixed load M42 (3.6 uA at tt). At that
+point vbn is still 148 mV short at tt, 171 mV at ff_hot and 119 mV at ss_cold,
+about 20 % of the final unit current. From there iref alone slews the 23 pF
+line, and the last part settles with a time constant of 38 to 59 ns. At ss_cold
+vbn passes its final value by 9 mV at 99 ns, because vcas, whose branch is fed
+from vbn, rises late and couples back into vbn through the unit sources'
+gate-drain capacitance.
+
+One attempt let the boost end on the reference's own current. During the boost
+iref was steered into a detector of ten unit sources instead of into vbn, with
+M21 joining iref to det and a NOR switching iref back, so the boost ended when
+ten units sank iref, at 80 % of the final current at every corner. At tt the
+boost then ended only 10 mV short of the final vbn, but vcas started to rise
+only after the boost, and its rise pushed vbn 34 mV high, which decayed with
+the 52 ns time constant. The wake bench on the trial netlist gave 312 ns at tt
+instead of 212 ns, so the change was not kept. A next attempt should bring vcas
+up during the boost, so that its coupling into vbn lands before the detector
+decides. ``wake_fast`` stays a stretch row, missed at ff_hot.

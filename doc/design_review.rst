@@ -92,8 +92,12 @@ is still missing is listed in ``signoff/pending``.
    * - DR11
      - An ideal 8-bit quantiser gives only 54 dBc at exactly 45 MHz.
      - Minor
-     - The model's tone is 919 cycles in 4096 samples.
-     - Not built yet: the sfdr bench is pending.
+     - The model's tone is 919 cycles in 4096 samples, and the sfdr bench
+       prints the spread of the 34 cells' fitted switching instants, which
+       row ``cell_skew`` holds to 10 ps.
+     - ``tests/test_spectrum.py`` (the ideal quantiser gives 67.86 dBc) and
+       the sfdr bench. Row ``cell_skew`` is missed and stands in
+       ``signoff/pending``.
    * - R1
      - The wake row passes when the bias never restarts or restarts at 60 %
        current, because the settled level came from the wake record itself.
@@ -109,7 +113,8 @@ is still missing is listed in ``signoff/pending``.
      - The model's spectrum must use each cell's fitted switching delay, or the
        average over each update period, and its test must reproduce a known
        skew spur.
-     - Not built yet: listed with the model in ``signoff/pending``.
+     - ``tests/test_model.py`` (a 100 ps gradient gives its calculated
+       second harmonic) and the sfdr bench.
    * - R3
      - With vddd below vdda, vdda gates driven from vddd lines leak in
        power-down.

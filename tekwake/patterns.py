@@ -42,7 +42,11 @@ SINE = tuple(
 POWER_WORDS = 17
 POWER = SINE[:POWER_WORDS]
 
-SEQUENCES = {"function": FUNCTION, "step": STEP, "wake_ref": WAKE_REFERENCE, "power": POWER}
+# Model agreement ramp, one code an update across the major carry
+RAMP = tuple(range(96, 160))
+
+SEQUENCES = {"function": FUNCTION, "step": STEP, "wake_ref": WAKE_REFERENCE, "power": POWER,
+             "ramp": RAMP}
 
 
 def rising_edge(k):
