@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/dac.toml
 CORNER ?= tt
 
-.PHONY: all setup netlists array logic bench-netlists size static static-cells step wake power function pdsplit sfdr agree signoff test clean
+.PHONY: all setup netlists array logic bench-netlists size static static-cells step wake power function pdsplit noise sfdr agree signoff test clean
 
 all: netlists array logic bench-netlists
 
@@ -36,7 +36,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Transistor benches, one corner
-step wake power function pdsplit: setup all
+step wake power function pdsplit noise: setup all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Model benches, one corner: fits, then the spectrum or the ramp against the transistors

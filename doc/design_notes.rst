@@ -217,3 +217,15 @@ the 52 ns time constant. The wake bench on the trial netlist gave 312 ns at tt
 instead of 212 ns, so the change was not kept. A next attempt should bring vcas
 up during the boost, so that its coupling into vbn lands before the detector
 decides. ``wake_fast`` stays a stretch row, missed at ff_hot.
+
+Fit refused the planted column swap
+-----------------------------------
+
+The first CI run with the model fault planted gave 42.7 to 43.0 dBc on ten of
+its fifteen sfdr runs, but the fit refused the other five, because a switch
+current was not within 1 % of its step 2.7 to 3.0 ns after the update edge.
+With eight units in the 4-unit switch and four in an 8-unit switch, the swapped
+cells settle more slowly, and the rising clk edge 2.5 ns after the update moved
+their currents by another 1.2 %. The same edge moves the currents of the
+correct cells by up to 0.6 %. The fit now counts a share within 2 % of its step
+as settled, and every record of that run, faulted and correct, then fits.

@@ -18,7 +18,9 @@ module dac_model (
     localparam int P = 0;
     localparam int N = 1;
 
-    // Fine step through the switching window
+    // Step through the switching window
+    // Each step carries the exact mean of every share over it, so the period means move
+    // little with the step, which mainly shapes the waveform in between.
     localparam real STEP = 100e-12;
 
     logic [30:0] therm;

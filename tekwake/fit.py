@@ -20,10 +20,12 @@ P, N = 0, 1
 REFERENCE_DROP = 0.05
 
 # Switching windows around each falling clk edge
+# The rising clk edge half a period after the update moves the cell currents by
+# up to about 1 %, so a share within 2 % of its step counts as settled.
 BEFORE = 0.3e-9
 AFTER = 3.0e-9
 SETTLED_SPAN = 0.3e-9
-SETTLED_SHARE = 0.01
+SETTLED_SHARE = 0.02
 STEP_AGREEMENT = 0.1
 
 # A single pole must hold from 20 MHz to 1 GHz

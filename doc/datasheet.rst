@@ -1,0 +1,188 @@
+tekwake-dac datasheet
+=====================
+
+tekwake-dac is an 8-bit, 200 MS/s current-steering DAC for the transmit path of
+a duty-cycled radio, delivered as a hard macro on IHP SG13G2. It sleeps between
+packets with under 5 uA from its analog supply and gives a settled output within
+1 us of wake-up.
+
+The five upper code bits are decoded to 31 thermometer lines, each of which
+steers a cell of eight unit current sources, and the three lower bits steer
+cells of four, two and one unit. Every unit is a cascoded sg13_lv NMOS source
+of about 7.8 uA, so the full scale is 2 mA. Each cell steers its current
+through one NMOS switch pair into one of two on-chip 50 ohm rppd loads tied to
+vdda. A latch driver re-times every switch pair on the clock, and its output
+stages are ratioed so that the switch gates cross high and both switches of a
+pair are never off together. The 255 units are drawn as a common-centroid array
+inside a ring of dummy units (``doc/layout.rst``).
+
+.. code-block:: text
+
+    code[7:0] ─► dac_decoder (vddd) ─► 34 dac_latch (vdda) ─► 34 switch pairs ─► outp / outn
+    clk ──────► dac_clkbuf ──┬──► latch enable (transparent while clk is low)        │ 50 ohm to vdda
+                             └──► decoder clock                                      │
+    iref ─────► dac_bias ─► vbn, vcas ─► dac_array (31 x 8 + 4 + 2 + 1 units)
+    pd ───────► bias, clock buffer and latch output stages
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdda
+     - supply
+     - 1.14 to 1.26 V
+     - Loads, bias, clock buffer and latch drivers
+   * - vddd
+     - supply
+     - 1.14 to 1.26 V
+     - Decoder
+   * - vss
+     - ground
+     - 0 V
+     - Common ground and substrate
+   * - clk
+     - input
+     - vddd
+     - Sample clock, 200 MHz
+   * - code[7:0]
+     - input
+     - vddd
+     - Straight binary code, sampled on the rising clk edge
+   * - rst_n
+     - input
+     - vddd
+     - Asynchronous decoder reset, active low, sets code 128
+   * - pd
+     - input
+     - vdda
+     - Power-down, active high
+   * - iref
+     - input
+     - analog
+     - 62.75 uA reference current sunk by the macro, opened in power-down
+   * - outp, outn
+     - output
+     - 1.03 to 1.26 V
+     - Current outputs with their on-chip loads
+
+Using the macro
+---------------
+
+Drive clk at 200 MHz and change the code on the falling clk edge. The decoder
+samples the code on the next rising edge, and the new code reaches the switch
+pairs at the falling edge one cycle after that, so the latency is 1.5 cycles
+from the sampling edge. The output then settles within one cycle, and you can
+read it just before the next falling edge. The decoder's own timing was closed
+with the code arriving 0.1 to 1.0 ns before the decoder clock falls, which the
+falling-edge code change gives.
+
+A cell whose bit is 1 steers its current to outn, so the differential output
+v(outp) - v(outn) rises with code, from about -100 mV at code 0 to +100 mV at
+code 255. One LSB is 0.78 mV differentially and 0.39 mV on each output. Each
+output sits 50 ohm below vdda at up to 2 mA, so its common mode is about
+vdda - 50 mV. The benches load each output with a 2 pF pad, which with the
+load and the switch capacitance makes a pole near 1.1 GHz.
+
+Power-down and wake-up
+^^^^^^^^^^^^^^^^^^^^^^
+
+Raising pd opens iref, pulls vbn and vcas to vss, stops the clock buffer and
+pulls both gates of every switch pair low, so every unit leaks through three
+off devices in series. The decoder's clock comes from the clock buffer, so the
+decoder holds its last code in power-down and takes new codes after the
+release. To wake the macro, lower pd with clk running and the code at the level
+you want first. A boost charges vbn until the bias detector sees its current, and iref
+then brings it to its final level. The outputs are within 0.5 LSB of their
+settled mid-scale level after the wake-up time in the table below, so you can
+start transmitting 1 us after pd falls at every corner.
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL_TABLE
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the output noise is an estimate from ``.noise`` of the core at
+mid-scale with the clock stopped and the latches holding code 128. It leaves out
+the noise of the switching itself and of the clock. The noise bench
+(``benches/noise.sp``) prints the differential output density, the density of
+the two rppd loads alone from ngspice's own noise vectors, and the Nyquist noise
+``sqrt(4kT Re Zdiff)`` of the output impedance. The loads' figure equals their
+thermal noise within 1 % at 10 MHz, and almost all of the rest comes from the
+unit sources and cascodes of the array.
+
+NOISE_TABLE
+
+Model and spectrum
+------------------
+
+The SFDR comes from ``rtl/dac_model.sv``, a real-number model of the macro that
+Icarus runs. It runs the decoder RTL itself, so its latency is the macro's, and
+at each falling clk edge it moves every changed cell from one output to the
+other. Each output is one node:
+
+.. code-block:: text
+
+    C dv/dt = (v_supply - v) / R - sum_k s_k (I_k + g_k (v - vref))
+    C = c_base + c_unit * sum_k s_k units_k
+
+where s_k is cell k's share of that output, a ramp of the cell's own width
+centred on its own step-equivalent instant, fitted separately for arriving and
+leaving on each side. The node is advanced exactly for each piece of constant
+share, and the model records both outputs at each update edge and their mean
+over each update period. Every parameter is fitted in the same run, at the same
+corner and mismatch sample, from ``benches/model_fit.sp``: two DC sweeps give
+each cell's current and slope and each load's resistance, a transient that
+switches all 34 cells with kit buffers as their drivers gives each cell's
+instants and widths, and an AC run of each held output gives its capacitance
+with every cell on it and with none.
+
+The spectrum is taken from the period means, so that switching skew and
+glitches reach it. The tone is 919 cycles in 4096 periods at -1 dBFS
+(44.87 MHz). An ideal 8-bit quantiser gives 67.86 dBc for this tone. The model
+follows the transistors on a 64-code ramp (codes 96 to 159, one code an update)
+of the whole macro with the extracted array.
+
+.. image:: datasheet/spectrum.png
+   :alt: model output spectrum
+
+Curves
+------
+
+.. image:: datasheet/inl_dnl.png
+   :alt: INL and DNL of the worst sample at ss_cold
+
+.. image:: datasheet/step.png
+   :alt: full-scale step at the three corners
+
+.. image:: datasheet/wake.png
+   :alt: wake-up at the three corners
+
+.. image:: layout.png
+   :alt: dac_array layout
+
+The array layout picture shows diffusion, poly and metal 1 to 4 of the drawn
+array (``doc/layout.rst``).
+
+Decoder
+-------
+
+The decoder is synthesisable SystemVerilog (``rtl/dac_decoder.sv``). It
+registers the code and then the 31 thermometer lines and three binary bits, so
+that both paths leave the same register stage. ``make logic`` runs its Icarus
+self-checking bench with its reset test, the kit's stock OpenROAD flow on
+sg13g2_stdcell at the slow and fast corners with a 5 % derate, the kit's
+KLayout DRC deck with antenna rules on the routed block, and the same bench on
+the routed netlist.
+
+FLOW_TABLE

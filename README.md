@@ -10,7 +10,11 @@ switch pair into two on-chip 50 ohm rppd loads, so each output sinks up to
 2 mA. A high-crossing-point latch driver re-times every switch pair on the
 clock, so both switches of a pair are never off together. The 255 units are
 drawn as a common-centroid array with a dummy ring (`doc/layout.rst`), and
-every bench simulates that array from its extracted netlist.
+every bench simulates that array from its extracted netlist. A real-number
+SystemVerilog model, fitted to transistor runs at each corner and mismatch
+sample, carries the SFDR, and the decoder goes through the kit's stock
+OpenROAD flow. The user guide with the electrical tables and curves is
+`doc/datasheet.rst`.
 
 ```
  code[7:0] ─► dac_decoder (vddd, RTL) ─► 34 dac_latch (vdda) ─► 34 switch pairs ─► outp / outn
@@ -100,6 +104,40 @@ These figures, from the same clean-clone run, gate nothing:
 | clk pin edge to switch-gate crossing | 0.50 ns | 0.68 ns | 0.39 ns | driver |
 | Active power at ff_hot | | | 3.13 mW | power |
 
+## Model, SFDR and agreement
+
+`rtl/dac_model.sv` is a real-number model of the macro that Icarus runs. It
+contains the decoder RTL, so its latency is the macro's, and at each falling
+clk edge it moves every changed cell between the outputs. Each output is one
+RC node with the load, each cell's current and output conductance, and a
+capacitance that grows with the units steered onto it. A cell's share moves as
+a ramp of its own width, centred on its own step-equivalent instant, separately
+for arriving and leaving on each side. The node is advanced exactly for every
+piece of constant share, and the model records each output at every update
+edge and its mean over every update period.
+
+The sfdr and agree command benches fit the model's 417 parameters in the same
+run, at the same corner and mismatch sample (`tekwake/fit.py`,
+`benches/model_fit.sp`). Two DC sweeps of the metered core give each cell's
+current and slope and each load's resistance. A 12.5 ns transient switches all
+34 cells to outn and back with kit buffers as their drivers, with both outputs
+held at mid-scale, and each switch current gives the instant of the step with
+the same charge and the 10 to 90 % width. An AC run of each held output gives
+its capacitance with every cell on it and with none, which must be one pole
+from 20 MHz to 1 GHz. A fit fails when a record is missing, a current steps by
+the wrong sign or size, or a transition has not settled.
+
+The sfdr bench then plays a -1 dBFS tone of 919 cycles in 4096 periods and
+takes the spectrum of the period means (`tekwake/spectrum.py`), so that skew
+and glitches reach it. It also prints the SFDR of the settled samples and the
+spread of the cells' switching instants. The agree bench runs the 64-code ramp
+96 to 159 on the whole macro with the extracted array, plays the same words on
+the model and prints the largest difference at the reading instants in LSB of
+the transistors' end-point line, and the largest difference of the period
+means, which gates nothing. The planted fault `unary_column_swapped` gives the
+last unary slice and the 4-unit slice each other's array columns, which the
+fits see, and fails the sfdr row.
+
 The crossings of the ranges (slow process at 85 C, fast process at low supply
 or -40 C, passives against transistors, vdda and vddd apart) were run outside
 CI on the schematics, and every binding row held there (`doc/crossings.rst`).
@@ -160,11 +198,17 @@ Other targets:
 | `make static-cells` | The static rows from the cell currents at `CORNER`, as CI runs them |
 | `make layout` | Draws the array, runs `signoff run signoff/array.toml` (DRC, LVS, extraction and the array bench), then the static and step benches on the extracted array at `CORNER` |
 | `make layout-gds`, `make layout-picture` | The GDS and the schematic for LVS alone, and `doc/layout.png` |
-| `make step`, `make wake`, `make power`, `make function`, `make pdsplit` | One transistor bench at `CORNER` (default tt) |
+| `make step`, `make wake`, `make power`, `make function`, `make pdsplit`, `make noise` | One transistor bench at `CORNER` (default tt) |
+| `make sfdr`, `make agree` | The model benches at `CORNER`: fits, then the tone and its spectrum, or the ramp on transistors and model |
+| `make logic` | The decoder's Icarus bench on the RTL, the stock OpenROAD flow with the kit's KLayout DRC (about 90 s), then the same bench on the routed netlist |
 | `make logic-bench` | The Icarus self-checking bench of the decoder |
 
 The crossings of the supply and temperature ranges are run with
 `benches/crossings.toml` (see `doc/crossings.rst`).
+
+Every leaf cell in `cells/` has an xschem symbol. To place a leaf in another
+schematic, start xschem in `cells/` or add `cells` to
+`XSCHEM_USER_LIBRARY_PATH`, so that xschem finds `cells/*.sym`.
 
 ## Raw files
 
@@ -180,12 +224,13 @@ numpy, so it stays, with its tests in `tests/test_rawfile.py`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Leaf cells as xschem schematics |
+| `cells/` | Leaf cells as xschem schematics with their symbols |
 | `spice/` | dac_core, dac_macro and the decoder's co-simulation subcircuit as SPICE, and dac_array from `scripts/gen_array.py` |
-| `rtl/` | The decoder and its d_cosim wrapper in SystemVerilog |
+| `rtl/` | The decoder, its d_cosim wrapper and the real-number model in SystemVerilog |
+| `flow/` | The decoder's settings, constraints and driver script for the stock OpenROAD flow |
 | `benches/` | ngspice decks and their shared set-up in `include/`, code patterns generated by `python3 -m tekwake.patterns benches/patterns`, and the configurations of the crossings and of the whole-core sweep |
-| `tekwake/` | Raw-file reader, measurements, the static cell method, the array post script, the run-time report and the pattern generator |
-| `scripts/` | Array netlist generator, sizing, the Magic drawing of the array, its placement check and its picture |
+| `tekwake/` | Raw-file reader, measurements, the static cell method, the model fits, spectrum and benches, the flow's figures, the array post script, the run-time report and the pattern generator |
+| `scripts/` | Array netlist generator, sizing, the Magic drawing of the array, its placement check, its picture and the datasheet curves |
 | `signoff/` | The sign-off configurations of the macro and of the drawn array, the locked limits and the list of open items |
 | `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Sizing, layout, crossings, design review and design notes |
+| `doc/` | Datasheet, sizing, layout, crossings, design review and design notes |

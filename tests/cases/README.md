@@ -24,3 +24,7 @@ Each TOML file here describes one synthetic run folder for `tekwake.post`. The t
 The ngspice_*.sp decks are small behavioural circuits that the tests run through ngspice to check the reader on files that ngspice itself writes.
 
 `placement_garbled.txt` is an array placement file with one garbled line, which `scripts/placement.py` must refuse.
+
+The `flow_*` files are excerpts of the decoder flow's figure report, router metrics and KLayout report database, which `tests/test_flow.py` reads through `tekwake.flow`.
+
+`leaves/CELL.spice` are the netlists that `make netlists` writes for each leaf, which `tests/test_leaves.py` compares with a fresh xschem run. `leaves/checks/` holds altered copies that the comparison must catch.
