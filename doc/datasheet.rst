@@ -79,9 +79,7 @@ Drive clk at 200 MHz and change the code on the falling clk edge. The decoder
 samples the code on the next rising edge, and the new code reaches the switch
 pairs at the falling edge one cycle after that, so the latency is 1.5 cycles
 from the sampling edge. The output then settles within one cycle, and you can
-read it just before the next falling edge. The decoder's own timing was closed
-with the code arriving 0.1 to 1.0 ns before the decoder clock falls, which the
-falling-edge code change gives.
+read it just before the next falling edge.
 
 A cell whose bit is 1 steers its current to outn, so the differential output
 v(outp) - v(outn) rises with code, from about -100 mV at code 0 to +100 mV at
@@ -106,14 +104,31 @@ start transmitting 1 us after pd falls at every corner.
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+The table comes from the clean-clone CI run of this version, written by
+``python3 scripts/datasheet_tables.py build/signoff``. Min and Max span every corner and
+mismatch sample that the bench ran, and Typ is the tt value, or the mean of the
+tt samples where the bench runs mismatch samples. The corners are tt (1.2 V,
+27 C), ss_cold (slow, 1.14 V, -40 C, passives high) and ff_hot (fast, 1.26 V,
+85 C, passives low). Every block is simulated from its schematic with estimated
+wire loads, except the unit array, which is simulated from the netlist
+extracted from its drawn layout. Where the netlist column names the model, the
+figure comes from the real-number model described below, fitted in the same
+run.
+
+.. include:: datasheet/electrical.rst
+
+Every row holds except the spread of the switching instants, which the
+binary cells set. They switch about 120 ps after the unary cells, because their
+common nodes in the drawn array carry twice the unary capacitance per unit of
+current. The SFDR still holds with more than 12 dB of margin. The wake-up
+stretch goal of 300 ns is met at tt and ss_cold and missed at ff_hot.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the output noise is an estimate from ``.noise`` of the core at
-mid-scale with the clock stopped and the latches holding code 128. It leaves out
+mid-scale with the clock stopped and code 128 held on the data lines. It leaves out
 the noise of the switching itself and of the clock. The noise bench
 (``benches/noise.sp``) prints the differential output density, the density of
 the two rppd loads alone from ngspice's own noise vectors, and the Nyquist noise
@@ -121,7 +136,13 @@ the two rppd loads alone from ngspice's own noise vectors, and the Nyquist noise
 thermal noise within 1 % at 10 MHz, and almost all of the rest comes from the
 unit sources and cascodes of the array.
 
-NOISE_TABLE
+The noise figures come from ``signoff sim signoff/dac.toml noise --corner
+tt,ss_cold,ff_hot`` on the same netlists, a run made outside CI, because no row
+of the specification uses them.
+
+.. include:: datasheet/noise.rst
+
+The integrated noise from 0.1 to 100 MHz is about 0.02 LSB rms.
 
 Model and spectrum
 ------------------
@@ -156,6 +177,13 @@ of the whole macro with the extracted array.
 .. image:: datasheet/spectrum.png
    :alt: model output spectrum
 
+The spectrum is that of the tt sample with the lowest SFDR in the CI run. The
+curves below come from the same run and are drawn by
+``python3 scripts/plot_datasheet.py build/signoff/dac``. The INL and DNL are
+those of the ss_cold sample with the largest INL, the step and the wake-up are
+the whole macro at each corner, and the wake-up shows each output at the
+instants that the wake bench reads, against its level over the last 100 ns.
+
 Curves
 ------
 
@@ -185,4 +213,8 @@ sg13g2_stdcell at the slow and fast corners with a 5 % derate, the kit's
 KLayout DRC deck with antenna rules on the routed block, and the same bench on
 the routed netlist.
 
-FLOW_TABLE
+The flow runs once in CI, at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners, with the outputs required 0.5 ns before the decoder
+clock falls and the code arriving 0.1 to 1.0 ns before it.
+
+.. include:: datasheet/flow.rst

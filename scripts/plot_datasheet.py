@@ -16,6 +16,10 @@ from tekwake.rawfile import read
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (6.4, 3.6)
+NAME = "an unnamed run"
+
+# Single-ended LSB of the nominal 200 mV differential span
+SINGLE_LSB = 0.2 / 255 / 2
 
 
 def log(message):
@@ -67,7 +71,7 @@ def plot_linearity(run, out):
     for axis in axes:
         axis.grid(alpha=0.3)
     axes[0].set_title(f"ss_cold, sample {sample} (worst INL {value:.2f} LSB)", fontsize=9)
-    save(figure, out / "inl_dnl.png", f"static bench, {run.name}, schematic with extracted array")
+    save(figure, out / "inl_dnl.png", f"static bench, {NAME}, schematic with extracted array")
 
 
 def transient_plot(run, bench, raw, out, name, title, window, origin=0.0):
@@ -83,7 +87,32 @@ def transient_plot(run, bench, raw, out, name, title, window, origin=0.0):
     axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    save(figure, out / name, f"{bench} bench, {run.name}, schematic with extracted array")
+    save(figure, out / name, f"{bench} bench, {NAME}, schematic with extracted array")
+
+
+def plot_wake(run, out):
+    """Each output once a cycle, as the wake bench reads it, against its final level"""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for color, corner in enumerate(CORNERS):
+        plot = read(folder(run, "wake", corner) / "wake.raw")
+        time = plot["time"]
+        released = measure.release(time, plot["v(pd)"])
+        edges = measure.edges(time, plot["v(clk)"], True)
+        edges = edges[edges > released]
+        for name, style in (("v(outp)", "-"), ("v(outn)", "--")):
+            reading = measure.readings(time, plot[name], edges)
+            final = np.mean(reading[edges > time[-1] - measure.DRIFT_WINDOW])
+            axis.plot((edges - released) * 1e9, (reading - final) / SINGLE_LSB, style, lw=0.9,
+                      color=f"C{color}", label=f"{corner} {name}")
+    axis.axhspan(-measure.BAND_LSB, measure.BAND_LSB, color="0.85")
+    axis.set_ylim(-4, 4)
+    axis.set_xlabel("time after pd release (ns)")
+    axis.set_ylabel("output - settled level (LSB)")
+    axis.set_title("wake-up at mid-scale, each output read 0.1 ns before every update edge",
+                   fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    save(figure, out / "wake.png", f"wake bench, {NAME}, schematic with extracted array")
 
 
 def plot_spectrum(run, out):
@@ -102,23 +131,25 @@ def plot_spectrum(run, out):
     axis.set_title(f"model, 919 cycles in 4096 periods at -1 dBFS, tt sample {sample} "
                    f"(SFDR {value:.1f} dBc)", fontsize=9)
     axis.grid(alpha=0.3)
-    save(figure, out / "spectrum.png", f"sfdr bench, {run.name}, model fitted to schematic "
+    save(figure, out / "spectrum.png", f"sfdr bench, {NAME}, model fitted to schematic "
                                        "with extracted array")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/plot_datasheet.py")
     parser.add_argument("run", type=Path, help="a signoff run folder, such as build/signoff/dac")
+    parser.add_argument("--name", required=True, help="the run's name, as the plots cite it")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet"))
     args = parser.parse_args(argv)
+    global NAME
+    NAME = args.name
     args.out.mkdir(parents=True, exist_ok=True)
 
     # Draw each curve
     plot_linearity(args.run, args.out)
     transient_plot(args.run, "step", "step.raw", args.out, "step.png",
                    "full-scale step, code 0 to 255 and back", (30e-9, 75e-9))
-    transient_plot(args.run, "wake", "wake.raw", args.out, "wake.png",
-                   "wake-up at mid-scale, pd released at 0 ns", (0, 1.5e-6))
+    plot_wake(args.run, args.out)
     plot_spectrum(args.run, args.out)
     return 0
 

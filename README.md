@@ -47,37 +47,46 @@ reaches the switches at the falling edge one cycle later (latency 1.5 cycles).
 
 The rows below come from a clean-clone run of `.ci/run` on this version, which
 ran `signoff run` on `signoff/array.toml` (SIGNOFF PASS) and on
-`signoff/dac.toml` (SIGNOFF OPEN, with only the rows of the model and the
-decoder flow open). The array is the one drawn in Magic, simulated from its
-extracted netlist with capacitance only. Every other block is simulated from
-its schematic, so the netlist column says "schematic, extracted array". The
-static rows are the worst of 20 mismatch samples at each corner. The corners
-are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, passives high) and ff_hot
-(1.26 V, 85 C, passives low).
+`signoff/dac.toml` (SIGNOFF OPEN, with only the project's own row `cell_skew`
+open). The array is the one drawn in Magic, simulated from its extracted
+netlist with capacitance only. Every other block is simulated from its
+schematic, so the netlist column says "schematic, extracted array". Rows with
+mismatch give the worst sample at each corner. The corners are tt (1.2 V, 27 C),
+ss_cold (1.14 V, -40 C, passives high) and ff_hot (1.26 V, 85 C, passives low).
+`doc/datasheet.rst` holds the same run as minimum, typical and maximum, with
+the noise estimate and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | INL, worst of 20 samples | 1.0 LSB | 0.22 LSB | 0.27 LSB | 0.19 LSB | static | schematic, extracted array |
 | DNL, worst of 20 samples | 0.5 LSB | 0.12 LSB | 0.15 LSB | 0.10 LSB | static | schematic, extracted array |
-| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.65 ns | 1.92 ns | 1.49 ns | step | schematic, extracted array |
+| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.61 ns | 1.88 ns | 1.45 ns | step | schematic, extracted array |
 | Wake-up to mid-scale within 0.5 LSB | 1000 ns | 212 ns | 237 ns | 327 ns | wake | schematic, extracted array |
 | Wake-up, stretch | 300 ns | 212 ns | 237 ns | 327 ns, missed | wake | schematic, extracted array |
-| Power-down current, vdda and iref pins | 5 uA | | | 2.12 uA | power | schematic, extracted array |
-| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.13 uA | pdsplit | schematic, extracted array |
-| Active power, 200 MS/s sine | 6 mW | 2.89 mW | | | power | schematic, extracted array |
-| Function, worst settled error | 0.5 LSB | 0.015 LSB | 0.015 LSB | 0.014 LSB | function | schematic, extracted array |
+| Power-down current, vdda and iref pins | 5 uA | | | 2.14 uA | power | schematic, extracted array |
+| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.15 uA | pdsplit | schematic, extracted array |
+| Active power, 200 MS/s sine | 6 mW | 2.88 mW | | | power | schematic, extracted array |
+| Function, worst settled error | 0.5 LSB | 0.014 LSB | 0.014 LSB | 0.013 LSB | function | schematic, extracted array |
+| SFDR, worst of 5 samples | 50 dBc | 66.2 dBc | 62.8 dBc | 67.4 dBc | sfdr | model fitted to schematic, extracted array |
+| SFDR, stretch | 56 dBc | 66.2 dBc | 62.8 dBc | 67.4 dBc | sfdr | model fitted to schematic, extracted array |
+| Model against transistors, worst of 3 samples | 0.25 LSB | 0.0023 LSB | 0.0018 LSB | 0.0025 LSB | agree | model and schematic, extracted array |
 | Common-node dip of a toggling unary cell | 0.07 V | 0.016 V | 0.015 V | 0.015 V | driver | schematic, extracted array |
 | Lowest common node of a toggling unary cell | 0.57 V | 0.770 V | 0.640 V | 0.897 V | driver | schematic, extracted array |
-| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.0028 LSB | 0.0001 LSB | 0.0001 LSB | static_check | schematic, extracted array |
+| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.0001 LSB | 0.0001 LSB | 0.0001 LSB | static_check | schematic, extracted array |
+| Spread of the cells' switching instants, 5 samples | 10 ps | 127 ps, missed | 124 ps, missed | 127 ps, missed | sfdr | model fitted to schematic, extracted array |
 | Array INL alone, worst of 20 samples | 1.0 LSB | 0.20 LSB | 0.24 LSB | 0.17 LSB | array | extracted array |
 | Decoder bench failures | 0 | 0 | | | logic | RTL |
-| SFDR from the model | 50 dBc | not built | | | sfdr | |
-| Model against transistors | 0.25 LSB | not built | | | agree | |
-| Decoder flow violations and slack | 0 | not built | | | flow | |
+| Decoder flow violations | 0 | 0 | | | flow | routed netlist |
+| Decoder setup and hold slack, slow and fast Liberty | 0 ns | 0.899 ns, 0.123 ns | | | flow | routed netlist |
 
 The array configuration also passed the kit's DRC deck with no error and LVS
-with 510 devices matched after the shorted dummies are dropped. Both planted
-faults of the macro and the layout fault of the array were caught.
+with 510 devices matched after the shorted dummies are dropped. All three
+planted faults of the macro and the layout fault of the array were caught.
+
+The row `cell_skew` is the project's own, from the 10 ps skew budget. The
+binary cells switch about 120 ps after the unary cells, because their common
+nodes in the drawn array carry twice the unary capacitance per unit of current
+(`doc/design_notes.rst`). It stands in `signoff/pending`.
 
 The static rows come from the cell currents. A command bench holds every latch
 in one state, sweeps one source on both outputs, reads each cell's and each
@@ -86,8 +95,9 @@ equations (`doc/design_notes.rst`). Row `static_methods` compares that method
 with the whole-core 256-code sweep of the same seed over 40 codes. The whole
 core's own sweep is `make static`, which was run outside CI on 3 of its 20
 samples at each corner (`signoff sim benches/static_core.toml static_core
---corner tt,ss_cold,ff_hot --samples 3`), at a sample cost of 4 to 25 minutes.
-The other 17 samples at each corner were not run.
+--corner tt,ss_cold,ff_hot --samples 3`), at a sample cost of 4 to 25 minutes,
+before the binary switch pairs got their present dummies. The other 17 samples
+at each corner were not run.
 
 | Whole-core sweep, 3 samples | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -99,10 +109,50 @@ These figures, from the same clean-clone run, gate nothing:
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | Differential span | 195.5 mV | 206.9 mV | 182.4 mV | step |
-| Output kick above vdda during the full-scale step | 90 mV | 80 mV | 100 mV | step |
+| Output kick above vdda during the full-scale step | 90 mV | 80 mV | 101 mV | step |
 | Lowest switch-gate crossing | 1.16 V | 1.11 V | 1.21 V | driver |
 | clk pin edge to switch-gate crossing | 0.50 ns | 0.68 ns | 0.39 ns | driver |
-| Active power at ff_hot | | | 3.13 mW | power |
+| Active power at ff_hot | | | 3.12 mW | power |
+| SFDR of the settled samples, worst of 5 | 63.5 dBc | 61.6 dBc | 65.1 dBc | sfdr |
+| Spread of the unary cells' switching instants, worst of 5 | 9.2 ps | 12.3 ps | 7.1 ps | sfdr |
+| Model against transistors, period means, worst of 3 | 0.071 LSB | 0.095 LSB | 0.052 LSB | agree |
+
+The crossings of the ranges (slow process at 85 C, fast process at low supply
+or -40 C, passives against transistors, vdda and vddd apart) were run outside
+CI on the schematics, and every binding row held there (`doc/crossings.rst`).
+Those runs were made before the model, the present binary dummies and the
+trapezoidal integration of the transient benches.
+
+## CI time
+
+The clean-clone run of `.ci/run` took 22 minutes of wall time on 8 cores. Its
+198 ngspice runs printed 127.5 minutes of elapsed time in all, which bounds
+their CPU time, and every process of the run, the decoder flow and the model's
+Icarus runs included, took 134 core-minutes of CPU (`times`). The array
+configuration ran beside the macro's, so its runs' elapsed times include the
+shared start. The ngspice time of each bench, summed over its runs at every
+corner, was as follows.
+
+| Bench | ngspice runs | ngspice time |
+|---|---|---|
+| static (cell currents) | 60 | 9.4 min |
+| static_check (2 samples a corner, cells and whole core) | 12 | 5.5 min |
+| array | 60 | 3.9 min |
+| step | 3 | 2.6 min |
+| wake | 3 | 30.8 min |
+| power | 2 | 5.5 min |
+| pdsplit | 1 | 1.7 min |
+| function | 3 | 9.2 min |
+| driver | 3 | 0.8 min |
+| sfdr (fits; the Icarus tone is not in this sum) | 15 | 6.9 min |
+| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 44.5 min |
+| driver fault (latch ratio swapped) | 3 | 0.7 min |
+| model fault (unary column swapped) | 15 | 6.2 min |
+
+The wake run is the longest single run, about 11 minutes at ff_hot, so it sets
+the wall time on 8 cores. On 2 cores the same CPU time would take about 70
+minutes, an estimate that no 2-core run has checked. Each sfdr run also plays
+4112 words in Icarus in about 10 s.
 
 ## Model, SFDR and agreement
 
@@ -138,40 +188,11 @@ means, which gates nothing. The planted fault `unary_column_swapped` gives the
 last unary slice and the 4-unit slice each other's array columns, which the
 fits see, and fails the sfdr row.
 
-The crossings of the ranges (slow process at 85 C, fast process at low supply
-or -40 C, passives against transistors, vdda and vddd apart) were run outside
-CI on the schematics, and every binding row held there (`doc/crossings.rst`).
-
-## CI time
-
-The clean-clone run of `.ci/run` took 24 minutes of wall time on 8 cores. Its
-150 ngspice runs printed 161 minutes of elapsed time in all, which bounds
-their CPU time, and every process of the run took 156 core-minutes of CPU
-(`times`). The array configuration ran beside the macro's, so its runs'
-elapsed times include the shared start. The ngspice time of each bench, summed
-over its runs at each corner, was as follows.
-
-| Bench | Runs a corner | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| static (cell currents) | 20 | 9.4 min | 6.1 min | 5.1 min |
-| static_check (2 samples, cells and whole core) | 4 | 3.4 min | 5.0 min | 1.5 min |
-| array | 20 | 2.9 min | 3.3 min | 2.5 min |
-| step | 1 | 2.8 min | 3.1 min | 2.8 min |
-| wake | 1 | 18.9 min | 20.4 min | 19.3 min |
-| power | 1 | 8.5 min | | 8.4 min |
-| pdsplit | 1 | | | 5.3 min |
-| function | 1 | 9.6 min | 9.9 min | 9.0 min |
-| driver | 1 | 0.5 min | 0.6 min | 0.6 min |
-| driver fault (latch ratio swapped) | 1 | 0.7 min | 0.7 min | 0.6 min |
-
-The wake run is the longest single run, about 20 minutes, so it sets the wall
-time on 8 cores. On 2 cores the same CPU time would take about 80 minutes, an
-estimate that no 2-core run has checked.
-
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem,
-Verilator, Icarus Verilog, Magic, netgen, KLayout and Python 3 with pip. You
+Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, and Python 3 with pip. You
 also need `signoff`, the project's sign-off command, which judges every row of
 the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -181,8 +202,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, netlists the leaf cells, builds the decoder library, draws the array and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | The same set-up without the array, then the measurement, placement, sizing and decoder tests with pytest |
+| `make signoff` | Installs the Python packages, netlists the leaf cells, builds the decoder library, routes the decoder, draws the array and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | The same set-up without the array, then the measurement, model, fit, spectrum, flow, leaf netlist, placement, sizing and decoder tests with pytest |
 
 `.ci/run` runs both, prints the version of every tool, fails on an ngspice
 older than 45, and ends with the time of every ngspice run that it finds in
