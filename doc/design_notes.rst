@@ -229,3 +229,15 @@ cells settle more slowly, and the rising clk edge 2.5 ns after the update moved
 their currents by another 1.2 %. The same edge moves the currents of the
 correct cells by up to 0.6 %. The fit now counts a share within 2 % of its step
 as settled, and every record of that run, faulted and correct, then fits.
+
+Output pole measured on free outputs
+------------------------------------
+
+The fit deck first released both outputs onto their loads for the AC run that
+gives each output's capacitance. On one ff_hot sample of the sfdr bench that
+operating point failed gmin and source stepping, and the transient operating
+point that ngspice then tried ran past the bench's 10-minute limit. The outputs
+now stay held at mid-scale through 0 V sources, and the AC run drives each
+output through its own holding source and divides the source current by the
+output voltage. The same sample then fitted in 25 s, with capacitances within
+1 % of those of the free outputs at tt.

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tekwake import fit, measure, patterns, spectrum, static
+from tekwake import fit, measure, patterns, post, spectrum, static
 from tekwake.array import UNARY_CELLS
 from tekwake.fit import FitError
 from tekwake.measure import MeasureError
+from tekwake.post import PostError
 from tekwake.rawfile import RawError, read
 from tekwake.spectrum import SpectrumError
 from tekwake.static import StaticError
@@ -193,8 +194,11 @@ def run_agree(folder, header, netlist):
     # Run the transistors
     deck = agree_deck(folder)
     static.simulate(deck, folder, header, netlist, "agree", base=AGREE_DECK.parent)
+    stops = post.analyses(folder / "agree.sp", "tran")
+    if len(stops) != 1 or len(stops[0]) < 2:
+        raise ModelError("the ramp deck must hold one transient with a stop time")
     plot = read(folder / "agree.raw")
-    measure.check_stop(plot["time"], 350e-9, "agree.raw")
+    measure.check_stop(plot["time"], post.spice_number(stops[0][1]), "agree.raw")
     transistor_read, transistor_mean = transistor_ramp(plot, codes.size)
 
     # Run the model on the same words
@@ -218,7 +222,7 @@ def main(argv=None):
         if not (folder and header and netlist):
             raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         figures = TASKS[args.task](folder, header, netlist)
-    except (ModelError, FitError, SpectrumError, StaticError, MeasureError, RawError,
+    except (ModelError, FitError, SpectrumError, StaticError, MeasureError, PostError, RawError,
             OSError) as error:
         print(f"model {args.task}: FAIL: {error}", file=sys.stderr)
         return 1
