@@ -16,8 +16,6 @@ from tekwake.rawfile import read
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (6.4, 3.6)
-NAME = "an unnamed run"
-
 # Single-ended LSB of the nominal 200 mV differential span
 SINGLE_LSB = 0.2 / 255 / 2
 
@@ -57,7 +55,7 @@ def save(figure, path, source):
     log(f"wrote {path}")
 
 
-def plot_linearity(run, out):
+def plot_linearity(run, out, name):
     sample, value = worst_sample(run, "inl", "ss_cold")
     cells = static.read_cells(folder(run, "static", "ss_cold", sample))
     codes = np.arange(measure.CODES)
@@ -71,26 +69,26 @@ def plot_linearity(run, out):
     for axis in axes:
         axis.grid(alpha=0.3)
     axes[0].set_title(f"ss_cold, sample {sample} (worst INL {value:.2f} LSB)", fontsize=9)
-    save(figure, out / "inl_dnl.png", f"static bench, {NAME}, schematic with extracted array")
+    save(figure, out / "inl_dnl.png", f"static bench, {name}, schematic with extracted array")
 
 
-def transient_plot(run, bench, raw, out, name, title, window, origin=0.0):
+def transient_plot(run, bench, raw, out, png, title, window, name):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         plot = read(folder(run, bench, corner) / raw)
         time = plot["time"]
         shown = (time >= window[0]) & (time <= window[1])
         vdiff = (plot["v(outp)"] - plot["v(outn)"])[shown] * 1e3
-        axis.plot((time[shown] - origin) * 1e9, vdiff, lw=0.9, label=corner)
+        axis.plot(time[shown] * 1e9, vdiff, lw=0.9, label=corner)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("v(outp) - v(outn) (mV)")
     axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    save(figure, out / name, f"{bench} bench, {NAME}, schematic with extracted array")
+    save(figure, out / png, f"{bench} bench, {name}, schematic with extracted array")
 
 
-def plot_wake(run, out):
+def plot_wake(run, out, name):
     """Each output once a cycle, as the wake bench reads it, against its final level"""
     figure, axis = plt.subplots(figsize=SIZE)
     for color, corner in enumerate(CORNERS):
@@ -99,11 +97,11 @@ def plot_wake(run, out):
         released = measure.release(time, plot["v(pd)"])
         edges = measure.edges(time, plot["v(clk)"], True)
         edges = edges[edges > released]
-        for name, style in (("v(outp)", "-"), ("v(outn)", "--")):
-            reading = measure.readings(time, plot[name], edges)
+        for output, style in (("v(outp)", "-"), ("v(outn)", "--")):
+            reading = measure.readings(time, plot[output], edges)
             final = np.mean(reading[edges > time[-1] - measure.DRIFT_WINDOW])
             axis.plot((edges - released) * 1e9, (reading - final) / SINGLE_LSB, style, lw=0.9,
-                      color=f"C{color}", label=f"{corner} {name}")
+                      color=f"C{color}", label=f"{corner} {output}")
     axis.axhspan(-measure.BAND_LSB, measure.BAND_LSB, color="0.85")
     axis.set_ylim(-4, 4)
     axis.set_xlabel("time after pd release (ns)")
@@ -112,10 +110,10 @@ def plot_wake(run, out):
                    fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=3)
-    save(figure, out / "wake.png", f"wake bench, {NAME}, schematic with extracted array")
+    save(figure, out / "wake.png", f"wake bench, {name}, schematic with extracted array")
 
 
-def plot_spectrum(run, out):
+def plot_spectrum(run, out, name):
     sample, value = worst_sample(run, "sfdr", "tt", lowest=True)
     path = folder(run, "sfdr", "tt", sample)
     codes = np.concatenate([spectrum.tone()[-model.WARM_UP:], spectrum.tone()])
@@ -131,7 +129,7 @@ def plot_spectrum(run, out):
     axis.set_title(f"model, 919 cycles in 4096 periods at -1 dBFS, tt sample {sample} "
                    f"(SFDR {value:.1f} dBc)", fontsize=9)
     axis.grid(alpha=0.3)
-    save(figure, out / "spectrum.png", f"sfdr bench, {NAME}, model fitted to schematic "
+    save(figure, out / "spectrum.png", f"sfdr bench, {name}, model fitted to schematic "
                                        "with extracted array")
 
 
@@ -141,16 +139,14 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="the run's name, as the plots cite it")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet"))
     args = parser.parse_args(argv)
-    global NAME
-    NAME = args.name
     args.out.mkdir(parents=True, exist_ok=True)
 
     # Draw each curve
-    plot_linearity(args.run, args.out)
+    plot_linearity(args.run, args.out, args.name)
     transient_plot(args.run, "step", "step.raw", args.out, "step.png",
-                   "full-scale step, code 0 to 255 and back", (30e-9, 75e-9))
-    plot_wake(args.run, args.out)
-    plot_spectrum(args.run, args.out)
+                   "full-scale step, code 0 to 255 and back", (30e-9, 75e-9), args.name)
+    plot_wake(args.run, args.out, args.name)
+    plot_spectrum(args.run, args.out, args.name)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tekwake import static
+from tekwake import measure, static
 from tekwake.array import CELLS
 from tekwake.rawfile import RawError, read
 from tekwake.static import StaticError, WEIGHTS, cell_bits
@@ -88,7 +88,7 @@ class Parameters:
         return np.array(outputs)
 
 
-def line_fit(voltage, current, name):
+def line_fit(voltage, current):
     slope, offset = np.polyfit(voltage, current, 1)
     residual = np.max(np.abs(slope * voltage + offset - current))
     return slope, offset, residual
@@ -104,7 +104,7 @@ def fit_cells(cells, vref):
     worst = 0.0
     for side, table in ((P, cells.on_p), (N, cells.on_n)):
         for k in range(CELLS):
-            slope, offset, residual = line_fit(voltage, table[k], f"cell {k}")
+            slope, offset, residual = line_fit(voltage, table[k])
             i_cell[side, k] = slope * vref + offset
             g_cell[side, k] = slope
             if i_cell[side, k] <= 0:
@@ -114,7 +114,7 @@ def fit_cells(cells, vref):
 
     v_supply, r_load = np.zeros(2), np.zeros(2)
     for side, load in ((P, cells.load_p), (N, cells.load_n)):
-        slope, offset, residual = line_fit(voltage, load, f"load {SIDES[side]}")
+        slope, offset, residual = line_fit(voltage, load)
         if slope >= 0:
             raise FitError(f"the {SIDES[side]} load current rises with its output voltage")
         r_load[side] = -1 / slope
@@ -127,23 +127,13 @@ def fit_cells(cells, vref):
     return v_supply, r_load, i_cell, g_cell
 
 
-def falling_edges(time, clock):
-    level = (np.max(clock) + np.min(clock)) / 2
-    index = np.where((clock[:-1] >= level) & (clock[1:] < level))[0]
-    return time[index] + (level - clock[index]) * (time[index + 1] - time[index]) \
-        / (clock[index + 1] - clock[index])
-
-
 def transition(time, current, edge, expected, name):
     """Step-equivalent instant and ramp width of one switch current"""
     start, stop = edge - BEFORE, edge + AFTER
     if start < time[0] or stop > time[-1]:
         raise FitError(f"{name}: the record does not cover {start * 1e9:.2f} to "
                        f"{stop * 1e9:.2f} ns")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside],
-                        [np.interp(stop, time, current)]))
+    t, i = measure.window(time, current, start, stop)
     step = i[-1] - i[0]
     if np.sign(step) != np.sign(expected) or abs(step / expected - 1) > STEP_AGREEMENT:
         raise FitError(f"{name}: the current steps by {step * 1e6:.3f} uA, expected "
@@ -173,7 +163,7 @@ def transition(time, current, edge, expected, name):
 def fit_switching(plot, i_cell):
     """Every cell goes to outn at the first falling edge and back at the second"""
     time = plot["time"]
-    edges = falling_edges(time, plot["v(clk)"])
+    edges = measure.edges(time, plot["v(clk)"], True, "switching record v(clk)")
     if edges.size != 2:
         raise FitError(f"the switching record holds {edges.size} falling clk edges, expected 2")
     tables = {name: np.zeros((2, CELLS))

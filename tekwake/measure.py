@@ -112,10 +112,16 @@ def readings(time, wave, edge_times, guard=GUARD):
     return np.interp(instants, time, wave)
 
 
+def window(time, wave, start, end):
+    """The record from start to end, with both ends interpolated"""
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]))
+    return t, v
+
+
 def settle(time, wave, start, end, final, band):
-    window = (time > start) & (time < end)
-    t = np.concatenate(([start], time[window], [end]))
-    v = np.concatenate(([np.interp(start, time, wave)], wave[window], [np.interp(end, time, wave)]))
+    t, v = window(time, wave, start, end)
     outside = np.abs(v - final) > band
     if outside[-1]:
         raise MeasureError(f"output is {abs(v[-1] - final) / band * BAND_LSB:.2f} LSB "

@@ -105,8 +105,8 @@ def play(folder, program, params, codes, name):
         raise ModelError("the codes must lie in 0 to 255")
     (folder / f"{name}.hex").write_text("".join(f"{code:02x}\n" for code in codes))
     log(f"playing {codes.size} words into {folder / name}.out")
-    run_tool(["vvp", "-n", str(Path(program).resolve()), f"+params={Path(params).name}", f"+codes={name}.hex",
-              f"+words={codes.size}", f"+out={name}.out"], folder, name)
+    run_tool(["vvp", "-n", str(Path(program).resolve()), f"+params={Path(params).name}",
+              f"+codes={name}.hex", f"+words={codes.size}", f"+out={name}.out"], folder, name)
     return read_record(folder / f"{name}.out", codes)
 
 
@@ -152,10 +152,7 @@ def period_means(time, wave, edges):
     """Mean of the wave between successive edges"""
     means = []
     for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time > start) & (time < stop)
-        t = np.concatenate(([start], time[inside], [stop]))
-        v = np.concatenate(([np.interp(start, time, wave)], wave[inside],
-                            [np.interp(stop, time, wave)]))
+        t, v = measure.window(time, wave, start, stop)
         means.append(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (stop - start))
     return np.array(means)
 
