@@ -126,28 +126,28 @@ trapezoidal integration of the transient benches.
 ## CI time
 
 The clean-clone run of `.ci/run` took 22 minutes of wall time on 8 cores. Its
-198 ngspice runs printed 126.7 minutes of elapsed time in all, which bounds
+198 ngspice runs printed 125.7 minutes of elapsed time in all, which bounds
 their CPU time, and every process of the run, the decoder flow and the model's
-Icarus runs included, took 133 core-minutes of CPU (`times`). The array
+Icarus runs included, took 132 core-minutes of CPU (`times`). The array
 configuration ran beside the macro's, so its runs' elapsed times include the
 shared start. The ngspice time of each bench, summed over its runs at every
 corner, was as follows.
 
 | Bench | ngspice runs | ngspice time |
 |---|---|---|
-| static (cell currents) | 60 | 9.5 min |
-| static_check (2 samples a corner, cells and whole core) | 12 | 5.7 min |
-| array | 60 | 4.4 min |
-| step | 3 | 2.4 min |
-| wake | 3 | 29.2 min |
-| power | 2 | 5.5 min |
-| pdsplit | 1 | 1.9 min |
-| function | 3 | 8.8 min |
+| static (cell currents) | 60 | 9.0 min |
+| static_check (2 samples a corner, cells and whole core) | 12 | 6.0 min |
+| array | 60 | 3.7 min |
+| step | 3 | 2.7 min |
+| wake | 3 | 29.3 min |
+| power | 2 | 5.9 min |
+| pdsplit | 1 | 1.8 min |
+| function | 3 | 9.1 min |
 | driver | 3 | 0.8 min |
-| sfdr (fits; the Icarus tone is not in this sum) | 15 | 6.6 min |
-| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 44.5 min |
+| sfdr (fits; the Icarus tone is not in this sum) | 15 | 6.3 min |
+| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 44.2 min |
 | driver fault (latch ratio swapped) | 3 | 0.8 min |
-| model fault (unary column swapped) | 15 | 6.8 min |
+| model fault (unary column swapped) | 15 | 6.4 min |
 
 The wake run is the longest single run, about 10 minutes at ff_hot, so it sets
 the wall time on 8 cores. On 2 cores the same CPU time would take about 70
