@@ -28,8 +28,8 @@ spice/dac_array.spice: scripts/gen_array.py
 # Core with ammeters for the static cell bench
 bench-netlists: build/bench/dac_core_metered.spice
 
-build/bench/dac_core_metered.spice: spice/dac_core.spice tekwake/static.py
-	$(PYTHON) -m tekwake.static meter $< $@
+build/bench/dac_core_metered.spice: spice/dac_core.spice tekwake/ngspice.py
+	$(PYTHON) -m tekwake.ngspice meter $< $@
 
 # Python packages the scripts and tests import
 setup:

@@ -21,8 +21,8 @@ set num_threads=1
 option method=trap reltol=2e-3
 save v(clk) v(outp) v(outn)
 
-* 40 words, the last one read at 227.5 ns
-tran 200p 230n
+* 40 words, read half a period before the stop
+tran 200p $&pattern_stop
 write function.raw v(clk) v(outp) v(outn)
 rusage
 rusage totiter

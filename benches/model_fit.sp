@@ -16,6 +16,7 @@ rpd pd0 pd 50
 
 * every cell to outp, to outn at 1 ns, back at 6 ns
 vdata data vss pwl(0 0 1n 0 1.05n {vddd} 6n {vddd} 6.05n 0)
+vodd data_odd data 0
 
 * data lines driven by standard cells
 .include include/data_drivers.spice

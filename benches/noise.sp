@@ -123,6 +123,7 @@ setplot noise6
 let integrated_uv = onoise_total * 1e6
 print integrated_uv
 rusage
+rusage totiter
 .endc
 
 .end

@@ -10,7 +10,7 @@
 .param vdd=1.2 vddd=1.2
 
 * pd rises after 16 sine updates
-vpd pd0 vss pwl(0 0 115n 0 115.1n {vdd})
+vpd pd0 vss pwl(0 0 {pattern_pd} 0 {pattern_pd+100p} {vdd})
 
 .control
 set num_threads=1
@@ -24,14 +24,14 @@ save v(vdda) i(vdda) i(viref)
 * transient to 520 ns after pd
 * The 1 ns step limit spares the time points that the powered-down core does not
 * need between clock pin edges, where the edge breakpoints still set the step.
-tran 1n 635n
+tran 1n $&pattern_stop
 
 * vdda pin plus iref pin, active over updates 1 to 16, idle 500 ns after pd
-meas tran supply_active avg i(vdda) from=30n to=110n
-meas tran iref_active avg i(viref) from=30n to=110n
-meas tran supply_idle avg i(vdda) from=615n to=635n
-meas tran iref_idle avg i(viref) from=615n to=635n
-meas tran vdda_level avg v(vdda) from=30n to=110n
+meas tran supply_active avg i(vdda) from=$&pattern_active_start to=$&pattern_active_stop
+meas tran iref_active avg i(viref) from=$&pattern_active_start to=$&pattern_active_stop
+meas tran supply_idle avg i(vdda) from=$&pattern_idle_start to=$&pattern_stop
+meas tran iref_idle avg i(viref) from=$&pattern_idle_start to=$&pattern_stop
+meas tran vdda_level avg v(vdda) from=$&pattern_active_start to=$&pattern_active_stop
 let active_mw = (iref_active - supply_active) * vdda_level * 1e3
 let pd_ua = (iref_idle - supply_idle) * 1e6
 print active_mw pd_ua

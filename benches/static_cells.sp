@@ -16,6 +16,7 @@ rpd pd0 pd 50
 
 * every cell steered to outp, later to outn
 vdata data vss 0
+vodd data_odd data 0
 
 * data lines driven by standard cells
 .include include/data_drivers.spice

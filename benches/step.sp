@@ -21,13 +21,13 @@ set num_threads=1
 option method=trap reltol=2e-3
 save v(clk) v(outp) v(outn) v(vdda) v(xdut.xcore.c5)
 
-* three words at 0, 255 and 0, the rising update at 42.5 ns
-tran 200p 75n
+* three words at 0, 255 and 0
+tran 200p $&pattern_stop
 write step.raw v(clk) v(outp) v(outn) v(vdda)
 
 * common node of cell 5 before the rising update, and its lowest level after
-meas tran vcn_settled find v(xdut.xcore.c5) at=42n
-meas tran vcn_min min v(xdut.xcore.c5) from=42n to=75n
+meas tran vcn_settled find v(xdut.xcore.c5) at=$&pattern_settled
+meas tran vcn_min min v(xdut.xcore.c5) from=$&pattern_settled to=$&pattern_stop
 let vcn_dip = vcn_settled - vcn_min
 print vcn_dip
 rusage

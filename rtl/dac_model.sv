@@ -66,8 +66,9 @@ module dac_model (
     initial begin : read_parameters
         reg [8*256-1:0] path;
         reg [8*32-1:0] name;
-        integer file, found, index, count;
+        integer file, found, index, count, size, kind;
         real value;
+        bit seen [11][SIDES * CELLS];
 
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "dac_model: no +params=FILE");
@@ -79,8 +80,28 @@ module dac_model (
             found = $fscanf(file, "%s %d %g\n", name, index, value);
             if (found != 3)
                 $fatal(1, "dac_model: unreadable line after %0d values in %0s", count, path);
-            if (index < 0 || index >= SIDES * CELLS)
+
+            // Refuse a repeated or out-of-range index, so that no parameter stays unset
+            case (name)
+                "vref":      begin kind = 0;  size = 1; end
+                "v_supply":  begin kind = 1;  size = SIDES; end
+                "r_load":    begin kind = 2;  size = SIDES; end
+                "c_base":    begin kind = 3;  size = SIDES; end
+                "c_unit":    begin kind = 4;  size = SIDES; end
+                "i_cell":    begin kind = 5;  size = SIDES * CELLS; end
+                "g_cell":    begin kind = 6;  size = SIDES * CELLS; end
+                "on_delay":  begin kind = 7;  size = SIDES * CELLS; end
+                "on_width":  begin kind = 8;  size = SIDES * CELLS; end
+                "off_delay": begin kind = 9;  size = SIDES * CELLS; end
+                "off_width": begin kind = 10; size = SIDES * CELLS; end
+                default:     $fatal(1, "dac_model: unknown parameter %0s", name);
+            endcase
+            if (index < 0 || index >= size)
                 $fatal(1, "dac_model: index %0d of %0s out of range", index, name);
+            if (seen[kind][index])
+                $fatal(1, "dac_model: %0s %0d given twice in %0s", name, index, path);
+            seen[kind][index] = 1'b1;
+
             case (name)
                 "vref":      vref = value;
                 "v_supply":  v_supply[index] = value;
@@ -93,7 +114,6 @@ module dac_model (
                 "on_width":  on_width[index / CELLS][index % CELLS] = value;
                 "off_delay": off_delay[index / CELLS][index % CELLS] = value;
                 "off_width": off_width[index / CELLS][index % CELLS] = value;
-                default:     $fatal(1, "dac_model: unknown parameter %0s", name);
             endcase
             count++;
         end

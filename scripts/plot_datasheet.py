@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from tekwake import measure, model, spectrum, static
+from tekwake import measure, model, patterns, spectrum, static
 from tekwake.rawfile import read
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -144,7 +144,8 @@ def main(argv=None):
     # Draw each curve
     plot_linearity(args.run, args.out, args.name)
     transient_plot(args.run, "step", "step.raw", args.out, "step.png",
-                   "full-scale step, code 0 to 255 and back", (30e-9, 75e-9), args.name)
+                   "full-scale step, code 0 to 255 and back",
+                   (patterns.timing("step")["window"], patterns.timing("step")["stop"]), args.name)
     plot_wake(args.run, args.out, args.name)
     plot_spectrum(args.run, args.out, args.name)
     return 0

@@ -1,4 +1,4 @@
-"""ngspice time of a sign-off run"""
+"""ngspice time and Newton iterations of a sign-off run"""
 import re
 import sys
 from pathlib import Path
@@ -6,7 +6,10 @@ from pathlib import Path
 CIRCUIT = re.compile(r"(?m)^Circuit: ")
 ELAPSED = re.compile(r"(?m)^Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-BUDGET_MINUTES = 200
+ITERATIONS = re.compile(r"(?m)^Total iterations = ([0-9]+)\s*$")
+
+# Iterations hold between machines, seconds do not
+BUDGET_ITERATIONS = 550_000
 
 
 class CpuTimeError(Exception):
@@ -36,20 +39,35 @@ def seconds(path):
     raise CpuTimeError(f"{path} prints no rusage time")
 
 
+def iterations(path):
+    """The Newton iterations of one run, which ngspice counts over all its analyses"""
+    found = ITERATIONS.findall(Path(path).read_text(errors="replace"))
+    if not found:
+        raise CpuTimeError(f"{path} prints no iteration count")
+    return int(found[-1])
+
+
+def bench_key(folder, path):
+    parts = path.relative_to(folder).parts
+    return "/".join(parts[:3]) if len(parts) > 3 else "/".join(parts[:-1])
+
+
 def summary(folder):
     totals, missing = {"elapsed": [0.0, 0], "analysis": [0.0, 0]}, []
     by_bench = {}
     for path in run_logs(folder):
         try:
             value, kind = seconds(path)
+            count = iterations(path)
         except CpuTimeError:
             missing.append(path)
             continue
         totals[kind][0] += value
         totals[kind][1] += 1
-        bench = path.relative_to(folder).parts
-        key = "/".join(bench[:3]) if len(bench) > 3 else "/".join(bench[:-1])
-        by_bench[key] = by_bench.get(key, 0.0) + value
+        entry = by_bench.setdefault(bench_key(folder, path), [0.0, 0, 0])
+        entry[0] += value
+        entry[1] += count
+        entry[2] += 1
     return totals, missing, by_bench
 
 
@@ -63,18 +81,25 @@ def main(argv=None):
     except CpuTimeError as error:
         print(f"cputime: FAIL: {error}", file=sys.stderr)
         return 1
-    for bench, value in sorted(by_bench.items()):
-        print(f"cputime: {bench}: {value / 60:.2f} core-minutes")
+
+    # One line a bench
+    for bench, (value, count, runs) in sorted(by_bench.items()):
+        print(f"cputime: {bench}: {runs} runs, {count} iterations, {value / 60:.2f} core-minutes")
+
     total = sum(value for value, _ in totals.values())
     runs = sum(count for _, count in totals.values())
+    total_iterations = sum(count for _, count, _ in by_bench.values())
     print(f"cputime: {runs} ngspice runs, {total / 60:.1f} core-minutes "
           f"({totals['elapsed'][1]} timed by elapsed time, {totals['analysis'][1]} by analysis time only)")
+    print(f"cputime: {total_iterations} Newton iterations against a budget of {BUDGET_ITERATIONS}")
+    if total_iterations:
+        print(f"cputime: {total / total_iterations * 1e3:.2f} ms an iteration on the mean")
     if missing:
-        print(f"cputime: FAIL: {len(missing)} ngspice logs print no rusage time, "
-              f"the first {missing[0]}", file=sys.stderr)
+        print(f"cputime: FAIL: {len(missing)} ngspice logs print no rusage time or no iteration "
+              f"count, the first {missing[0]}", file=sys.stderr)
         return 1
-    if total > BUDGET_MINUTES * 60:
-        print(f"cputime: over the budget of {BUDGET_MINUTES} core-minutes")
+    if total_iterations > BUDGET_ITERATIONS:
+        print(f"cputime: over the budget by {total_iterations - BUDGET_ITERATIONS} iterations")
     return 0
 
 

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tekwake import measure, static
+from tekwake import measure, ngspice, static
 from tekwake.array import CELLS
 from tekwake.rawfile import RawError, read
 from tekwake.static import StaticError, WEIGHTS, cell_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT_DECK = ROOT / "benches/model_fit.sp"
+ODD_EVEN_DECK = ROOT / "benches/model_oddeven.sp"
 SIDES = ("p", "n")
 P, N = 0, 1
 
@@ -160,27 +161,63 @@ def transition(time, current, edge, expected, name):
     return instant - edge, width
 
 
-def fit_switching(plot, i_cell):
+def together(cell):
     """Every cell goes to outn at the first falling edge and back at the second"""
+    return 0, 1
+
+
+def odd_even(cell):
+    """Odd cells go to outn at the first edge and back at the third, even cells at the second and fourth"""
+    return (0, 2) if cell % 2 else (1, 3)
+
+
+def fit_switching(plot, i_cell, schedule=together, edge_count=2, name="switching"):
+    """Step-equivalent instants and widths of every cell's four transitions"""
     time = plot["time"]
-    edges = measure.edges(time, plot["v(clk)"], True, "switching record v(clk)")
-    if edges.size != 2:
-        raise FitError(f"the switching record holds {edges.size} falling clk edges, expected 2")
-    tables = {name: np.zeros((2, CELLS))
-              for name in ("on_delay", "on_width", "off_delay", "off_width")}
+    edges = measure.edges(time, plot["v(clk)"], True, f"{name} record v(clk)")
+    if edges.size != edge_count:
+        raise FitError(f"the {name} record holds {edges.size} falling clk edges, "
+                       f"expected {edge_count}")
+    tables = {key: np.zeros((2, CELLS))
+              for key in ("on_delay", "on_width", "off_delay", "off_width")}
     for k in range(CELLS):
         currents = (plot[f"i(v.xdut.vp{k})"], plot[f"i(v.xdut.vn{k})"])
-        for edge, arriving in ((edges[0], N), (edges[1], P)):
+        to_n, to_p = schedule(k)
+        for edge, arriving in ((edges[to_n], N), (edges[to_p], P)):
             leaving = 1 - arriving
             delay, width = transition(time, currents[arriving], edge, i_cell[arriving, k],
-                                      f"cell {k} onto {SIDES[arriving]}")
+                                      f"{name} cell {k} onto {SIDES[arriving]}")
             tables["on_delay"][arriving, k], tables["on_width"][arriving, k] = delay, width
             delay, width = transition(time, currents[leaving], edge, -i_cell[leaving, k],
-                                      f"cell {k} off {SIDES[leaving]}")
+                                      f"{name} cell {k} off {SIDES[leaving]}")
             tables["off_delay"][leaving, k], tables["off_width"][leaving, k] = delay, width
-    log(f"switching fitted, delays {tables['on_delay'].min() * 1e12:.0f} to "
+    log(f"{name} fitted, delays {tables['on_delay'].min() * 1e12:.0f} to "
         f"{tables['off_delay'].max() * 1e12:.0f} ps after the clk edge")
     return tables
+
+
+def instant_difference(first, second):
+    """Largest difference of any cell's instant between two switching runs, and the cell"""
+    difference = np.maximum(np.abs(first["on_delay"] - second["on_delay"]),
+                            np.abs(first["off_delay"] - second["off_delay"])).max(axis=0)
+    worst = int(np.argmax(difference))
+    return float(difference[worst]), worst
+
+
+def run_odd_even(folder, header, netlist, parameters):
+    """Odd and even cells switched on separate edges, against the run with all cells together"""
+    folder = Path(folder)
+    ngspice.simulate(ODD_EVEN_DECK, folder, header, netlist, "oddeven")
+    try:
+        plot = read(folder / "oddeven.raw")
+    except RawError as error:
+        raise FitError(str(error)) from None
+    apart = fit_switching(plot, parameters.i_cell, odd_even, 4, "odd and even")
+    together_tables = {key: getattr(parameters, key) for key in apart}
+    difference, cell = instant_difference(together_tables, apart)
+    log(f"odd and even apart against all together, largest difference "
+        f"{difference * 1e12:.1f} ps at cell {cell}")
+    return difference, cell
 
 
 def read_capacitance(text):
@@ -226,7 +263,7 @@ def model_dc_error(parameters, cells):
 
 def run_fits(folder, header, netlist):
     folder = Path(folder)
-    text = static.simulate(FIT_DECK, folder, header, netlist, "fit")
+    text = ngspice.simulate(FIT_DECK, folder, header, netlist, "fit")
     try:
         cells = static.read_cells(folder)
         vref = float(np.max(cells.out)) + static.DROP_SWEEP[0] - REFERENCE_DROP

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tekwake import fit, measure, patterns, post, spectrum, static
+from tekwake import fit, measure, ngspice, patterns, post, spectrum
 from tekwake.array import UNARY_CELLS
 from tekwake.fit import FitError
 from tekwake.measure import MeasureError
+from tekwake.ngspice import NgspiceError
 from tekwake.post import PostError
 from tekwake.rawfile import RawError, read
 from tekwake.spectrum import SpectrumError
@@ -129,8 +130,14 @@ def run_sfdr(folder, header, netlist):
     settled, _ = spectrum.sfdr((record.outp - record.outn)[WARM_UP:])
     log(f"tone of {spectrum.CYCLES} cycles in {spectrum.SAMPLES} periods, largest spur "
         f"in bin {spur}")
-    return {"sfdr_dbc": averaged, "settled_sfdr_dbc": settled, "spur_bin": spur,
-            "skew_ps": skew * 1e12, "unary_skew_ps": unary_skew * 1e12, "fit_dc_lsb": dc_error}
+    figures = {"sfdr_dbc": averaged, "settled_sfdr_dbc": settled, "spur_bin": spur,
+               "skew_ps": skew * 1e12, "unary_skew_ps": unary_skew * 1e12, "fit_dc_lsb": dc_error}
+
+    # Switch odd and even cells apart on the first sample alone, whose figure gates nothing
+    if os.environ.get("SIGNOFF_SEED", "1") == "1":
+        difference, cell = fit.run_odd_even(folder, header, netlist, parameters)
+        figures.update(oddeven_ps=difference * 1e12, oddeven_cell=cell)
+    return figures
 
 
 def agree_deck(folder):
@@ -190,7 +197,7 @@ def run_agree(folder, header, netlist):
 
     # Run the transistors
     deck = agree_deck(folder)
-    static.simulate(deck, folder, header, netlist, "agree", base=AGREE_DECK.parent)
+    ngspice.simulate(deck, folder, header, netlist, "agree", base=AGREE_DECK.parent)
     stops = post.analyses(folder / "agree.sp", "tran")
     if len(stops) != 1 or len(stops[0]) < 2:
         raise ModelError("the ramp deck must hold one transient with a stop time")
@@ -219,8 +226,8 @@ def main(argv=None):
         if not (folder and header and netlist):
             raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         figures = TASKS[args.task](folder, header, netlist)
-    except (ModelError, FitError, SpectrumError, StaticError, MeasureError, PostError, RawError,
-            OSError) as error:
+    except (ModelError, FitError, SpectrumError, StaticError, NgspiceError, MeasureError, PostError,
+            RawError, OSError) as error:
         print(f"model {args.task}: FAIL: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)

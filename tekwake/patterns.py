@@ -48,6 +48,18 @@ RAMP = tuple(range(96, 160))
 SEQUENCES = {"function": FUNCTION, "step": STEP, "wake_ref": WAKE_REFERENCE, "power": POWER,
              "ramp": RAMP}
 
+# Power-down of the power bench, and its reading windows
+ACTIVE_PERIODS = 16
+IDLE_DELAY = 500e-9
+IDLE_SPAN = 20e-9
+
+# Wake bench, release of pd and the record after it
+RELEASE = 30e-9
+WAKE_RECORD = 570e-9
+
+# Common node of the step bench, read this long before the rising update
+SETTLED_LEAD = 0.5e-9
+
 
 def rising_edge(k):
     return T0 + k * PERIOD
@@ -77,8 +89,33 @@ def reading_edge(word):
     return falling_edge(reading_index(word))
 
 
+def record_stop(sequence):
+    """Half a period after the last word's reading edge"""
+    return reading_edge(len(sequence) - 1) + PERIOD / 2
+
+
+def timing(name):
+    """Every instant a bench deck, its post script or a plot needs, in seconds"""
+    sequence = SEQUENCES[name]
+    values = {"stop": record_stop(sequence)}
+    if name == "step":
+        values["update"] = update_edge(STEP_HOLD)
+        values["settled"] = values["update"] - SETTLED_LEAD
+        values["window"] = apply_time(STEP_HOLD) - PERIOD / 2
+    elif name == "power":
+        values["active_start"] = rising_edge(update_index(1))
+        values["active_stop"] = values["active_start"] + ACTIVE_PERIODS * PERIOD
+        values["pd"] = rising_edge(update_index(len(sequence)) + 1)
+        values["idle_start"] = values["pd"] + IDLE_DELAY
+        values["stop"] = values["idle_start"] + IDLE_SPAN
+    elif name == "wake_ref":
+        values["release"] = RELEASE
+        values["wake_stop"] = RELEASE + WAKE_RECORD
+    return values
+
+
 def _time(seconds):
-    text = f"{seconds * 1e9:.3f}".rstrip("0").rstrip(".")
+    text = f"{seconds * 1e9:.4f}".rstrip("0").rstrip(".")
     return "0" if text == "0" else text + "n"
 
 
@@ -106,6 +143,9 @@ def include_text(name, sequence):
         f"* words {words}",
         f".param pattern_t0={_time(T0)} pattern_period={_time(PERIOD)}",
     ]
+    for key, value in timing(name).items():
+        lines += [f".param pattern_{key}={_time(value)}",
+                  f".csparam pattern_{key}={{pattern_{key}}}"]
     for bit in range(BITS):
         lines += _source(bit, sequence)
     return "\n".join(lines) + "\n"

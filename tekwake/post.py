@@ -34,16 +34,45 @@ def spice_number(text):
     return float(match[1]) * SCALES.get(match[2], 1.0)
 
 
+def pattern_values(deck, text):
+    """The timing parameters that a deck sets, itself or through the pattern includes it names"""
+    texts = [text]
+    for name in re.findall(r'(?im)^\.include\s+"?([^"\s]+\.inc)"?\s*$', text):
+        path = Path(name) if Path(name).is_absolute() else Path(deck).parent / name
+        try:
+            texts.append(path.read_text())
+        except OSError as error:
+            raise PostError(f"cannot read the deck's include: {error}") from None
+    values = {}
+    for part in texts:
+        for key, value in re.findall(r"(?im)^\.param\s+(pattern_\w+)=(\S+)\s*$", part):
+            values[key.lower()] = value
+    return values
+
+
+def substitute(tokens, values):
+    """Put the included value in place of each $&name"""
+    result = []
+    for token in tokens:
+        if token.startswith("$&"):
+            if token[2:] not in values:
+                raise PostError(f"the deck uses {token}, which no pattern include sets")
+            token = values[token[2:]]
+        result.append(token)
+    return result
+
+
 def analyses(deck, kind):
     try:
         text = Path(deck).read_text()
     except OSError as error:
         raise PostError(f"cannot read the deck: {error}") from None
+    values = pattern_values(deck, text)
 
     # Join continuation lines after the title
     lines = []
     for line in text.lower().splitlines()[1:]:
-        line = re.sub(r";.*|\s\$.*", "", line).strip()
+        line = re.sub(r";.*|\s\$(?!&).*", "", line).strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
@@ -58,7 +87,7 @@ def analyses(deck, kind):
         elif tokens[0] == ".endc":
             control = False
         elif tokens[0] == ("" if control else ".") + kind:
-            found.append(tokens[1:])
+            found.append(substitute(tokens[1:], values))
     return found
 
 

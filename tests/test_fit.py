@@ -189,3 +189,65 @@ def test_parameter_file_holds_every_value(tmp_path):
     parameters.on_delay[1, 3] = np.nan
     with pytest.raises(FitError, match="on_delay"):
         parameters.lines()
+
+
+# Odd and even cells on separate edges
+
+ODD_EVEN_EDGES = (3e-9, 8e-9, 13e-9, 18e-9)
+
+
+def odd_even_plot(delays, currents, odd_first=True):
+    """Odd cells go to n at the first edge and back at the third, even cells at the second and fourth"""
+    time = np.arange(0, 22.5e-9, 2e-12)
+    clock = np.zeros_like(time)
+    for edge in ODD_EVEN_EDGES:
+        clock += np.where((time > edge - 2.5e-9) & (time < edge), 1.2, 0.0)
+    plot = Plot({"time": time, "v(clk)": clock})
+    for k in range(CELLS):
+        early = (k % 2 == 1) == odd_first
+        to_n, to_p = (ODD_EVEN_EDGES[0], ODD_EVEN_EDGES[2]) if early else (ODD_EVEN_EDGES[1], ODD_EVEN_EDGES[3])
+        shares = {}
+        for side in (P, N):
+            on_n = (ramp(time, to_n + delays[0, side][k], 100e-12)
+                    - ramp(time, to_p + delays[1, side][k], 100e-12))
+            shares[side] = currents[side, k] * (on_n if side == N else 1 - on_n)
+        plot[f"i(v.xdut.vp{k})"], plot[f"i(v.xdut.vn{k})"] = shares[P], shares[N]
+    return plot
+
+
+def test_odd_even_fit_returns_each_delay_in_its_place():
+    delays, _ = delay_tables()
+    currents = UNIT * np.vstack([WEIGHTS, WEIGHTS])
+    tables = fit.fit_switching(odd_even_plot(delays, currents), currents, fit.odd_even, 4, "apart")
+    assert np.allclose(tables["on_delay"][N], delays[0, N], atol=1e-12)
+    assert np.allclose(tables["off_delay"][P], delays[0, P], atol=1e-12)
+    assert np.allclose(tables["on_delay"][P], delays[1, P], atol=1e-12)
+    assert np.allclose(tables["off_delay"][N], delays[1, N], atol=1e-12)
+
+
+def test_odd_even_swapped_fails():
+    delays, _ = delay_tables()
+    currents = UNIT * np.vstack([WEIGHTS, WEIGHTS])
+    plot = odd_even_plot(delays, currents, odd_first=False)
+    with pytest.raises(FitError, match="steps by"):
+        fit.fit_switching(plot, currents, fit.odd_even, 4, "apart")
+
+
+def test_odd_even_record_needs_four_edges():
+    delays, widths = delay_tables()
+    currents = UNIT * np.vstack([WEIGHTS, WEIGHTS])
+    with pytest.raises(FitError, match="2 falling clk edges, expected 4"):
+        fit.fit_switching(switching_plot(delays, widths, currents), currents, fit.odd_even, 4,
+                          "apart")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_instant_difference_picks_the_worst_cell_in_both_orders(order):
+    base = {key: np.full((2, CELLS), 600e-12) for key in ("on_delay", "off_delay")}
+    other = {key: value.copy() for key, value in base.items()}
+    first, second = (4, 31)[::order]
+    other["on_delay"][N, first] += 3e-12
+    other["off_delay"][P, second] -= 7e-12
+    difference, cell = fit.instant_difference(base, other)
+    assert difference == pytest.approx(7e-12)
+    assert cell == second

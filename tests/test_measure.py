@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tekwake import measure, post
+from tekwake import measure, patterns, post
 from tekwake.measure import MeasureError
 from tekwake.rawfile import read
 
@@ -380,3 +380,41 @@ def test_deck_analyses(tmp_path):
     with pytest.raises(post.PostError, match="expected 1 transient stop times, found 2"):
         post.expected_stop(tmp_path, None)
     assert post.expected_stops(tmp_path, None, 2) == [pytest.approx(1.5e-6), pytest.approx(2e-9)]
+
+
+# Stop times that a deck takes from its pattern include
+
+def test_stop_from_pattern_include(tmp_path):
+    (tmp_path / "patterns").mkdir()
+    (tmp_path / "patterns/step.inc").write_text(
+        "* Generated\n.param pattern_t0=20n pattern_period=5n\n.param pattern_stop=75n\n"
+        ".csparam pattern_stop={pattern_stop}\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* step bench\n.include patterns/step.inc\n.control\n"
+                    "tran 200p $&pattern_stop\n.endc\n.end\n")
+    assert post.expected_stop(tmp_path, None) == pytest.approx(75e-9)
+
+    # So does a deck with the include written into it, as signoff runs it
+    deck.write_text("* step bench\n.param pattern_stop=75n\n.csparam pattern_stop={pattern_stop}\n"
+                    ".control\ntran 200p $&pattern_stop\n.endc\n.end\n")
+    assert post.expected_stop(tmp_path, None) == pytest.approx(75e-9)
+
+    # A name that no include sets fails
+    deck.write_text("* step bench\n.include patterns/step.inc\n.control\n"
+                    "tran 200p $&pattern_end\n.endc\n.end\n")
+    with pytest.raises(post.PostError, match="no pattern include sets"):
+        post.expected_stop(tmp_path, None)
+
+    # So does a missing include
+    deck.write_text("* step bench\n.include patterns/absent.inc\n.control\n"
+                    "tran 200p $&pattern_stop\n.endc\n.end\n")
+    with pytest.raises(post.PostError, match="cannot read the deck's include"):
+        post.expected_stop(tmp_path, None)
+
+
+def test_committed_decks_take_their_stop_from_the_generator():
+    for bench, name in (("step", "step"), ("function", "function"), ("agree", "ramp"),
+                        ("power", "power")):
+        stops = [post.spice_number(tokens[1])
+                 for tokens in post.analyses(ROOT / f"benches/{bench}.sp", "tran")]
+        assert stops == [pytest.approx(patterns.timing(name)["stop"])], bench

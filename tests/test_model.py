@@ -126,6 +126,24 @@ def test_garbled_parameter_fails(tmp_path, program):
         model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
 
 
+def test_repeated_index_with_one_missing_fails(tmp_path, program):
+    lines = parameters().lines()
+    repeated = next(number for number, line in enumerate(lines) if line.startswith("i_cell 5 "))
+    lines[repeated + 1] = lines[repeated]
+    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="i_cell 5 given twice"):
+        model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
+
+
+def test_side_index_out_of_range_fails(tmp_path, program):
+    lines = parameters().lines()
+    number = next(number for number, line in enumerate(lines) if line.startswith("r_load 1 "))
+    lines[number] = lines[number].replace("r_load 1 ", "r_load 2 ")
+    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="index 2 of r_load out of range"):
+        model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
+
+
 def test_transition_beyond_the_period_fails(tmp_path, program):
     with pytest.raises(ModelError, match="beyond"):
         play(tmp_path, program, parameters(on_delay=4.9e-9, width=400e-12), [0, 255])

@@ -76,6 +76,21 @@ def test_timing():
     assert patterns.reading_index(3) == 5 and patterns.update_index(3) == 4
 
 
+def test_bench_timing():
+    step, power, wake = (patterns.timing(name) for name in ("step", "power", "wake_ref"))
+    assert step["stop"] == pytest.approx(75 * NS)
+    assert step["update"] == pytest.approx(42.5 * NS)
+    assert step["settled"] == pytest.approx(42 * NS)
+    assert patterns.timing("function")["stop"] == pytest.approx(230 * NS)
+    assert patterns.timing("ramp")["stop"] == pytest.approx(350 * NS)
+    assert (power["active_start"], power["active_stop"]) == (pytest.approx(30 * NS),
+                                                            pytest.approx(110 * NS))
+    assert power["pd"] == pytest.approx(115 * NS)
+    assert (power["idle_start"], power["stop"]) == (pytest.approx(615 * NS), pytest.approx(635 * NS))
+    assert wake["stop"] == pytest.approx(50 * NS)
+    assert wake["release"] < wake["wake_stop"]
+
+
 # Generated files
 
 def test_committed_files_are_current():

@@ -118,28 +118,6 @@ def test_methods_difference_picks_worst(order):
     assert code == codes[second]
 
 
-# Metered core keeps the device order
-def test_metered_core_matches_the_core():
-    text = (ROOT / "spice/dac_core.spice").read_text()
-    metered = static.metered_core(text)
-    assert metered.startswith("* dac_core_metered: generated")
-    instances = [line.split()[0] for line in text.split("\n") if line.lower().startswith("x")]
-    kept = [line.split()[0] for line in metered.split("\n") if line.lower().startswith("x")]
-    assert kept == instances
-    for index in range(static.CELLS):
-        assert re.search(rf"(?m)^vp{index} outp p{index} 0$", metered)
-        assert re.search(rf"(?m)^vn{index} outn n{index} 0$", metered)
-    assert "vloadp loadp outp 0" in metered and "vloadn loadn outn 0" in metered
-
-
-def test_metered_core_needs_every_slice():
-    text = (ROOT / "spice/dac_core.spice").read_text()
-    with pytest.raises(static.StaticError, match="slices"):
-        static.metered_core(re.sub(r"(?m)^xslice33 .*\n", "", text))
-    with pytest.raises(static.StaticError, match="no subcircuit"):
-        static.metered_core(text.replace(".subckt dac_core ", ".subckt other_core "))
-
-
 # Records from ngspice
 def write_sweeps(folder, raw_writer, cells, points=None, drop_vector=None, value=None):
     drop, out = grid()
@@ -202,46 +180,8 @@ def test_read_cells_nan_fails(tmp_path, raw_writer):
         static.read_cells(tmp_path)
 
 
-# Whole-core deck reduced to the check codes
-def test_core_check_deck_steps_the_code_list():
-    text = (ROOT / "benches/static_core.sp").read_text()
-    reduced = static.core_check_deck(text, static.CHECK_CODES)
-    assert static.CORE_SWEEP not in reduced
-    assert f"dc vindex 0 {len(static.CHECK_CODES) - 1} 1" in reduced
-    table = re.search(r"pwl\(v\(index\), ([^)]*)\)", reduced)[1].split(", ")
-    assert [int(value) for value in table[1::2]] == static.CHECK_CODES
-    assert [int(value) for value in table[0::2]] == list(range(len(static.CHECK_CODES)))
-
-
-def test_core_check_deck_needs_its_markers():
-    with pytest.raises(static.StaticError):
-        static.core_check_deck("* deck\nvcode code vss 0\n.end\n", static.CHECK_CODES)
-
-
 def test_check_codes_move_every_cell():
     moved = np.zeros(static.CELLS, bool)
     for before, after in zip(static.CHECK_CODES, static.CHECK_CODES[1:]):
         moved |= static.cell_bits(before) != static.cell_bits(after)
     assert moved.all()
-
-
-# Deck assembly as signoff runs it
-def test_assemble_drops_supplied_cells_and_puts_parameters_last(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib models.lib mos_tt\n.param vdd=1.14\n.param vddd=1.14\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dac_array a b\n.ends dac_array\n")
-    text = static.assemble(static.CELLS_DECK, header, netlist)
-    assert "dac_array.spice" not in text
-    assert str(ROOT / "benches/include/supply.spice") in text
-    assert text.rstrip().endswith(".param vddd=1.14\n.end")
-    assert text.index(".param vdd=1.2 vddd=1.2") < text.index(".param vdd=1.14")
-
-
-def test_assemble_missing_include_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* deck\n.include nowhere.spice\n.end\n")
-    (tmp_path / "header.spice").write_text("")
-    (tmp_path / "cells.spice").write_text("")
-    with pytest.raises(static.StaticError, match="missing"):
-        static.assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice")
