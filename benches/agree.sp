@@ -15,10 +15,11 @@ vpd pd0 vss 0
 .control
 set num_threads=1
 
-* integrate by trapezoids
-* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
-* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
-option method=trap reltol=2e-3
+* integrate by trapezoids, with a loose charge tolerance
+* The ramp is read at settled instants. On tt sample 1, reltol 3e-3 with
+* chgtol 1e-13 took 17,506 iterations against 25,415 at reltol 2e-3, and moved
+* the readings by 0.0008 LSB and the period means by 0.0015 LSB.
+option method=trap reltol=3e-3 chgtol=1e-13
 save v(clk) v(outp) v(outn)
 
 * 64 words, read half a period before the stop

@@ -16,9 +16,10 @@ vpd pd0 vss 0
 set num_threads=1
 
 * integrate by trapezoids
-* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
-* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
-option method=trap reltol=2e-3
+* On tt, reltol 3e-3 took 15,794 iterations against 17,117 at 2e-3 and moved the
+* worst error from 0.0143 to 0.0165 LSB. A charge tolerance of 1e-13 moved single
+* readings by up to 0.09 LSB, so it is not used here.
+option method=trap reltol=3e-3
 save v(clk) v(outp) v(outn)
 
 * 40 words, read half a period before the stop

@@ -16,9 +16,10 @@ vpd pd0 vss pwl(0 0 {pattern_pd} 0 {pattern_pd+100p} {vdd})
 set num_threads=1
 
 * integrate by trapezoids
-* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
-* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
-option method=trap reltol=2e-3
+* On tt, reltol 3e-3 took 15,394 iterations against 16,277 at 2e-3 and moved the
+* active power by 0.0002 mW and the idle current by 0.009 uA. A charge tolerance
+* of 1e-13 moved the idle current by 0.065 uA, so it is not used here.
+option method=trap reltol=3e-3
 save v(vdda) i(vdda) i(viref)
 
 * transient to 520 ns after pd
