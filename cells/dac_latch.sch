@@ -102,13 +102,14 @@ N 1740 -200 1780 -200 {}
 N 1740 60 1780 60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {series header, twice the width} 2330 -350 0 0 0.2 0.2 {}
 T {of one fast pull-up} 2330 -336 0 0 0.2 0.2 {}
 T {strong pull-up: gate rises} 2330 -230 0 0 0.2 0.2 {}
 T {fast on 60 fF} 2330 -216 0 0 0.2 0.2 {}
-T {weak pull-down: Kp/Kn} 2240 100 0 0 0.2 0.2 {}
+T {weak pull-down, four times the} 2240 86 0 0 0.2 0.2 {}
+T {minimum area for matching: Kp/Kn} 2240 100 0 0 0.2 0.2 {}
 T {ratio sets the crossing} 2240 114 0 0 0.2 0.2 {}
 T {near 1.1 V at ss_cold} 2240 128 0 0 0.2 0.2 {}
 T {holds the switch gate} 2610 30 0 0 0.2 0.2 {}
@@ -138,7 +139,7 @@ N 2460 310 2460 60 {}
 N 2460 60 2480 60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M13} 2930 -350 0 0 0.2 0.2 {}
 T {same as M14} 2930 -230 0 0 0.2 0.2 {}
@@ -204,8 +205,8 @@ N 2520 -20 2640 -20 {}
 N 3120 -20 3240 -20 {}
 T {gn 0 to 1.20 V} 2540 -60 0 0 0.2 0.2 {layer=13}
 T {gp 0 to 1.20 V} 3140 -60 0 0 0.2 0.2 {layer=13}
-T {gp and gn cross at 1.15 V,} 2540 120 0 0 0.2 0.2 {layer=13}
-T {0.49 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
+T {gp and gn cross at 1.13 V,} 2540 120 0 0 0.2 0.2 {layer=13}
+T {0.50 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
 T {(unary cell)} 2540 148 0 0 0.2 0.2 {layer=13}
 T {q, qb and db swing rail to rail, n1 to n3 sit at 1.20 V. tt figures: schematic netlists, whole-core transient op_tt (codes 120 and 135)} -200 440 0 0 0.2 0.2 {}
 T {d high steers the cell current to outn (gn high).} -320 480 0 0 0.3 0.3 {}

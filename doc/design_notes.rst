@@ -241,3 +241,121 @@ now stay held at mid-scale through 0 V sources, and the AC run drives each
 output through its own holding source and divides the source current by the
 output voltage. The same sample then fitted in 25 s, with capacitances within
 1 % of those of the free outputs at tt.
+
+Skew contributors measured one by one
+-------------------------------------
+
+The contributors to row ``cell_skew`` were measured at tt with scratch runs of
+the fit deck's switching transient alone (every cell to outn and back, schematic
+leaves with the extracted array), read with the fit's own step-equivalent
+instant, and with the switching instants' spread of the sfdr bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Result at tt
+     - Run
+   * - en arrival over the 34 latches
+     - Not measured. en is one lumped node with 70 fF of wire in the schematic
+       core, so every latch sees it at the same instant. A 1 um trunk fed at
+       its centre is estimated at under 2 ps.
+     - none
+   * - Gate crossing per slice, mismatch
+     - Unary crossings spread 8.5 to 14.8 ps (16 to 23 ps on one edge), and
+       the unary instants 5.5 to 9.2 ps, over 5 samples
+     - switching run, seeds 1 to 5, before the changes below
+   * - Binary gate load, dummies on vss
+     - Gates of the 4-, 2- and 1-unit cells cross 22, 32 and 37 ps after the
+       unary ones
+     - switching run, no mismatch
+   * - cn capacitance per unit, the fit's context
+     - 7.0 fF for a unary cell, 10.9, 14.5 and 24.0 fF for the 4-, 2- and
+       1-unit cells (AC current into each cn at 100 MHz, with the
+       extracted cn-to-cn coupling taken off)
+     - AC scratch run, tt
+   * - cn capacitance per unit, coupling included
+     - 21 to 35 fF for the unary cells, 75 fF for the 1-unit cell, of which
+       51 fF is coupling to other cn nets in the drawn array
+     - same run and ``signoff extract signoff/dac.toml dac_array``
+
+The 1-unit cell's instant lags the unary mean by 118 ps without mismatch. Its
+gate crossing accounts for 37 ps of it, and the rest comes after the crossing,
+from its common node.
+
+Output stage with larger pull-downs
+-----------------------------------
+
+The output stages' pull-downs M15 and M19 are now 1.2/0.26 um instead of
+0.6/0.13 um, the same strength at four times the area, so their threshold
+mismatch halves. The driver bench then gives the following figures (schematic,
+extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Lowest switch-gate crossing
+     - 1.133 V (94.4 %)
+     - 1.090 V (95.6 %)
+     - 1.188 V (94.3 %)
+   * - clk pin edge to crossing
+     - 0.500 ns
+     - 0.667 ns
+     - 0.394 ns
+   * - Common-node dip
+     - 0.018 V
+     - 0.019 V
+     - 0.016 V
+   * - Lowest common node
+     - 0.767 V
+     - 0.635 V
+     - 0.896 V
+
+Buffers between the latch and the output stage were tried in scratch driver
+runs at ss_cold and not kept. An inverter from the opposite latch node in
+front of each stage lets the falling gate start before the rising gate, so the
+gates crossed at 0.49 V. Two inverters from the same node sped up the latch's
+regeneration from 192 to 117 ps, but their own delay held the rising gate back
+and the delay stayed at 0.68 to 0.70 ns. Splitting each stage's pull-up and
+pull-down onto different nodes made them fight, and the gates crossed at
+0.43 V. A stronger latch pmos (1.5 um) gave 0.62 ns but a crossing of 0.996 V,
+and latch devices of 0.26 um length slowed it to 0.71 ns. Most of the delay is
+the clock buffer (247 ps to en at ss_cold) and the latch's slow node, so the
+0.4 ns budget is still missed at tt and ss_cold.
+
+The cn wire estimates now follow the weight, 1 fF a unit (8, 4, 2 and 1 fF),
+because the binary buses are cut at their taps. With both changes the sfdr
+bench (``signoff sim signoff/dac.toml sfdr --corner tt --samples 5``) gives a
+skew of 101.7 to 109.7 ps (118 to 127 ps before), a unary spread of 4.7 to
+6.7 ps, and 65.6 to 68.0 dBc. The step bench settles in 1.42 ns at tt and
+1.57 ns at ss_cold.
+
+Attempts on the binary cells' lag
+---------------------------------
+
+1. Dummies with drain and source on their own cn, at the full missing width
+   (16, 24 and 28 um a gate). The binary gates then crossed within 2.7 to
+   4.0 ps of the unary ones, but the dummies' channel charge lands on a cn that
+   carries one or two units, and the 1-unit cell lagged by 137 ps instead of
+   118 ps. Not kept.
+2. The same dummies, with every other cn padded by a gate capacitor on cn
+   (25, 15 and 6 um by 1 um for the 8-, 4- and 2-unit cells). The switching run
+   without mismatch gave 68.5 ps of skew, but the unary spread grew to 11.8 ps,
+   the step settled in 2.34 ns at tt, and the fit refused every sfdr sample,
+   because the padded common nodes show through the switches in the outputs'
+   admittance (3.52 pF at 20 MHz against 3.13 pF at 1 GHz, not one pole). Not
+   kept.
+3. Dummies on a node of their own, tied to cn through 200 kOhm and held by a
+   gate capacitor, with the unary cn padded by 80 fF. The binary gates crossed
+   6 to 8 ps late and the unary spread fell to 1.1 ps, but the 1-unit cell
+   still lagged by 96 ps without mismatch, because its cn also couples to the
+   unary cn nets through 51 fF and follows their delayed dip. This ran only
+   with an ideal resistor in scratch and was not kept.
+
+The remaining cause is the 1-unit cell's common node in the drawn array,
+where coupling to other cn nets (51 fF for 7.8 uA) outweighs everything that
+the slice can pad. Row ``cell_skew`` stays open at 101.7 to 109.7 ps at tt.

@@ -5,6 +5,7 @@
 xlatch d en pd gp gn vdda vss dac_latch
 xswitch cn gp gn outp outn vss dac_switch
 * estimated wire loads, about 40 um each
+* cn wire follows the weight, 1 fF a unit
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f
@@ -14,30 +15,33 @@ cwcn cn vss 8f
 .subckt dac_slice4 cn d en pd outp outn vdda vss
 xlatch d en pd gp gn vdda vss dac_latch
 xswitch cn gp gn outp outn vss dac_switch4
-* estimated wire loads, about 40 um each
+* estimated wire loads, gates about 40 um each
+* cn runs from the cut binary bus, about 20 um
 cwgp gp vss 8f
 cwgn gn vss 8f
-cwcn cn vss 8f
+cwcn cn vss 4f
 .ends dac_slice4
 
 * Slice of weight 2: latch and switch pair
 .subckt dac_slice2 cn d en pd outp outn vdda vss
 xlatch d en pd gp gn vdda vss dac_latch
 xswitch cn gp gn outp outn vss dac_switch2
-* estimated wire loads, about 40 um each
+* estimated wire loads, gates about 40 um each
+* cn runs from the cut binary bus, about 10 um
 cwgp gp vss 8f
 cwgn gn vss 8f
-cwcn cn vss 8f
+cwcn cn vss 2f
 .ends dac_slice2
 
 * Slice of weight 1: latch and switch pair
 .subckt dac_slice1 cn d en pd outp outn vdda vss
 xlatch d en pd gp gn vdda vss dac_latch
 xswitch cn gp gn outp outn vss dac_switch1
-* estimated wire loads, about 40 um each
+* estimated wire loads, gates about 40 um each
+* cn runs from the cut binary bus, about 5 um
 cwgp gp vss 8f
 cwgn gn vss 8f
-cwcn cn vss 8f
+cwcn cn vss 1f
 .ends dac_slice1
 
 * Core: d0 to d30 thermometer lines, d31 to d33 code bits 2 to 0
