@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and a second set of cases was raised later against
-the same plan. Each finding below is a case that broke the plan, the fix that
-the design carries, and the test or run that covers it. A finding whose cover
-is still missing is listed in ``signoff/pending``.
+the same plan. Cases R4 to R18 were found by reading the landed netlists,
+benches, layout and waveforms of each landing, and cases P1 to P6 by a review
+of the plan for the drawn core before it was drawn. Each finding below is a
+case that broke the plan, the fix that the design carries, and the test or run
+that covers it. A finding whose cover is still missing is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,123 @@ is still missing is listed in ``signoff/pending``.
      - ``.ci/run`` prints the version of every tool it uses and fails on an
        ngspice older than 45.
      - ``.ci/run``.
+   * - R11
+     - The stated cause of the ``cell_skew`` miss was not supported: the unary
+       common nodes span 15 to 29 fF per unit, as wide as the ratio blamed, and
+       most of each cn's extracted capacitance is coupling to other cn nets,
+       which a run that switches every cell on one edge cancels.
+     - Serious
+     - Each skew contributor was measured on its own (``doc/design_notes.rst``,
+       Skew contributors measured one by one). The cn wire estimates follow
+       the weight, and the fit adds a run with odd and even cells on separate
+       edges. Padding cn to equal capacitance per unit and binary gate loads
+       that behave as a real switch were tried in three recorded attempts and
+       not kept. The remaining cause is the 1-unit cell's 51 fF of coupling to
+       the unary cn nets in the drawn array.
+     - Row ``cell_skew``, open in ``signoff/pending``, and the figure
+       ``sfdr.oddeven_ps`` on the first sample of each corner.
+   * - R12
+     - The switch gates cross at 96 to 97 % of vdda, so every transfer is timed
+       by the minimum pull-down and latch devices, with 2.7 ps sigma a cell and
+       0.68 ns from clk to crossing at ss_cold.
+     - Serious
+     - The output-stage pull-downs have four times the area at the same
+       strength. The crossing stays at 94 % of vdda or higher. The buffer
+       before the output stage was tried and not kept, so the 0.4 ns delay is
+       still missed (``doc/design_notes.rst``).
+     - The driver bench's ``vcross_low`` and ``delay_ns`` at every corner, and
+       row ``cell_skew``.
+   * - R13
+     - The cascode keeps 63 mV above V_dsat at the bottom of the dip at slow
+       process, 85 C and 1.14 V, and about 39 mV with 3 sigma of the vcas
+       diode.
+     - Serious
+     - COVER_R13_FIX
+     - COVER_R13
+   * - R14
+     - The full-scale step kicks the outputs to 1.36 V at ff_hot, outside the
+       1.03 to 1.26 V that the pin tables gave.
+     - Minor
+     - The pin tables of the README and the datasheet give the transient range
+       of the outputs.
+     - ``step.kick_mv`` at every corner.
+   * - R15
+     - The model's parameter reader counted lines only, so a file with one
+       index twice and another missing was accepted.
+     - Minor
+     - The reader refuses a repeated index and an index out of range of its
+       parameter, so a full count means that every value is set once.
+     - ``tests/test_model.py``, a repeated index with one missing, and a side
+       index out of range.
+   * - R16
+     - The wake boost ends 119 to 171 mV short of the final vbn, and the tail
+       needs about 5.5 time constants, so the stretch row misses at ff_hot.
+     - Minor
+     - COVER_R16_FIX
+     - Row ``wake_fast`` at every corner and the figure ``wake.vbn_boost_mv``.
+   * - R17
+     - Bench timing was written in the pattern generator, in the decks and in
+       the plot script, so a change to one drifted the others silently.
+     - Minor
+     - ``tekwake/patterns.py`` writes each bench's stop time, update instants
+       and reading windows into its include, the decks read them there, and
+       the post scripts and plots take them from the generator or the deck.
+     - ``tests/test_patterns.py`` (committed includes equal the generator's
+       output) and ``tests/test_measure.py`` (the committed decks' stop times
+       are the generator's).
+   * - R18
+     - Deck assembly and the ngspice runner lived in the static method, and
+       the sizing script carried a second runner and reader.
+     - Minor
+     - ``tekwake/ngspice.py`` assembles and runs every deck of the static
+       method, the fits, the model benches and ``make size``, and reads
+       printed values. ``tekwake/static.py`` keeps the transfer method.
+     - ``tests/test_ngspice.py``.
+   * - P1
+     - A macro configuration that takes the whole dac_core from its layout
+       cannot meter its cells.
+     - Serious
+     - The macro configuration will keep dac_core as SPICE with every drawn
+       leaf below it, and the core gets its own configuration. This belongs
+       to the drawn core, which is not built yet.
+     - ``drawn_core`` in ``signoff/pending``, then rows ``static_methods`` and
+       ``core_settle``.
+   * - P2
+     - The en and cn wiring rules alone cannot hold 10 ps, because the unary
+       cells already spread 12.3 ps at ss_cold and the binary cells lag.
+     - Serious
+     - The skew budget by contributor, measured one by one. The attempts to
+       equalise cn and the binary gate loads are recorded (see R11).
+     - Row ``cell_skew`` and ``sfdr.oddeven_ps``.
+   * - P3
+     - A switch-gate crossing at 88 to 90 % of vdda dips the common node by
+       0.064 to 0.092 V and fails ``common_node_dip``.
+     - Serious
+     - The crossing stays at 94 % of vdda or higher. Every faster driver that
+       lowered it was not kept.
+     - Rows ``common_node_dip`` and ``common_node_low``, and the driver
+       bench's ``vcross_low``.
+   * - P4
+     - A standby state that cuts the units at their cascode gates moves vbn by
+       40 to 140 mV and wakes no faster than power-down.
+     - Serious
+     - Set aside. The macro has power-down only.
+     - Nothing to build.
+   * - P5
+     - The CI budget had no line for the drawn core and the new rows, and on
+       2 cores of a machine that takes 20 ms an iteration CI would not finish
+       in 120 minutes.
+     - Serious
+     - The budget is kept in Newton iterations (550,000 in all). The odd and
+       even fit run is made on the first sample of each corner alone, and the
+       agreement, function and power decks run at looser tolerances whose
+       shifts were measured (``doc/design_notes.rst``, CI cost counted in
+       iterations).
+     - The iterations that ``.ci/run`` prints for every bench
+       (``tekwake/cputime.py``, ``tests/test_cputime.py``).
+   * - P6
+     - A full-scale adjust down to 0.5 mA puts the switches in weak inversion
+       and misses the 3 ns settling.
+     - Serious
+     - Set aside. The full scale stays at 2 mA.
+     - Nothing to build.
