@@ -26,10 +26,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2140 150 0 0 {name=M5 l=4.4u w=2.36u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=M6 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 150 0 0 {name=M7 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 150 0 0 {name=M8 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 150 0 0 {name=M10 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 150 0 0 {name=M10 l=17.6u w=9.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -250 0 0 {name=M11 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -250 0 0 {name=M12 l=1u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 150 0 0 {name=M13 l=0.7u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -250 0 0 {name=M12 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 150 0 0 {name=M13 l=2u w=0.93u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 150 0 0 {name=M40 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 150 0 0 {name=M41 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -250 0 0 {name=M42 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -320,19 +320,24 @@ T {as M1} 2710 110 0 0 0.2 0.2 {}
 T {reference diode, one unit source each, so vbn mirrors 1:1 per unit.} 1540 220 0 0 0.2 0.2 {}
 T {No cascode, because a cascoded reference overshoots vbn} 1540 238 0 0 0.2 0.2 {}
 T {at wake-up while vcas is still low} 1540 256 0 0 0.2 0.2 {}
-T {one unit source, draws} 2990 110 0 0 0.2 0.2 {}
-T {I_u for the vcas branch} 2990 128 0 0 0.2 0.2 {}
+T {unit source scaled by four in W and L:} 2990 110 0 0 0.2 0.2 {}
+T {about 1.4 I_u, falling 15 % against I_u} 2990 128 0 0 0.2 0.2 {}
+T {from -40 to 85 C, which flattens vcas} 2990 146 0 0 0.2 0.2 {}
+T {over temperature} 2990 164 0 0 0.2 0.2 {}
 T {mirror diode, 8 um / 1 um} 2990 -290 0 0 0.2 0.2 {}
 T {for a low V_dsat and little} 2990 -272 0 0 0.2 0.2 {}
 T {channel-length modulation} 2990 -254 0 0 0.2 0.2 {}
-T {3 I_u into the vcas diode,} 3710 -290 0 0 0.2 0.2 {}
-T {stays saturated under} 3710 -272 0 0 0.2 0.2 {}
-T {vcas at ss_cold} 3710 -254 0 0 0.2 0.2 {}
-T {vcas diode, V_GS at 3 I_u is the} 3710 110 0 0 0.2 0.2 {}
-T {cascode V_GS plus the source V_dsat} 3710 128 0 0 0.2 0.2 {}
-T {plus 0.11 V at ss_cold. L 0.7 um} 3710 146 0 0 0.2 0.2 {}
-T {makes it drift over corners like} 3710 164 0 0 0.2 0.2 {}
-T {that sum} 3710 182 0 0 0.2 0.2 {}
+T {twice M10 into the vcas diode, one} 3710 -290 0 0 0.2 0.2 {}
+T {device of two fingers so that its} 3710 -272 0 0 0.2 0.2 {}
+T {mismatch comes from the whole area.} 3710 -254 0 0 0.2 0.2 {}
+T {Saturated by 70 mV at ss, 85 C, 1.14 V} 3710 -236 0 0 0.2 0.2 {}
+T {vcas diode, W sets vcas for equal source} 3710 110 0 0 0.2 0.2 {}
+T {and cascode margins at ss, 85 C, 1.14 V.} 3710 128 0 0 0.2 0.2 {}
+T {1.86 um2 for about 3 mV sigma of V_T.} 3710 146 0 0 0.2 0.2 {}
+T {A longer diode matches better but rises} 3710 164 0 0 0.2 0.2 {}
+T {more from -40 to 85 C. With M10, L 2 um} 3710 182 0 0 0.2 0.2 {}
+T {keeps that rise to 66 mV, which the} 3710 200 0 0 0.2 0.2 {}
+T {source's margin at ss_cold still allows} 3710 218 0 0 0.2 0.2 {}
 T {M40, M41: wake detector, two unit sources,} 4540 110 0 0 0.2 0.2 {}
 T {so det falls once vbn passes 60 to 80 %} 4540 128 0 0 0.2 0.2 {}
 T {of its final value} 4540 146 0 0 0.2 0.2 {}

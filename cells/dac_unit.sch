@@ -9,9 +9,10 @@ C {iopin.sym} 100 -140 0 0 {name=p1 lab=d}
 C {ipin.sym} -180 160 0 0 {name=p2 lab=vbn}
 C {ipin.sym} -180 0 0 0 {name=p3 lab=vcas}
 C {iopin.sym} -180 280 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.5u w=1.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode: 120 mV overdrive at ss_cold, the least} 180 -40 0 0 0.2 0.2 {}
-T {that keeps it out of weak inversion.} 180 -26 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.5u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: 75 mV overdrive at ss_cold, from make size,} 180 -54 0 0 0.2 0.2 {}
+T {so that at ss, 85 C its V_dsat leaves the source and} 180 -40 0 0 0.2 0.2 {}
+T {itself 0.10 V each plus the dip and the vcas spread.} 180 -26 0 0 0.2 0.2 {}
 T {L 0.5 um keeps the vcas line light and the} 180 -12 0 0 0.2 0.2 {}
 T {threshold off the short-channel slope} 180 2 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -58,21 +58,21 @@ proc draw_unit {name dummy} {
     rect ndc 5.05 0.87 5.21 3.09
     rect pc 0.74 3.30 4.74 3.46
 
-    # Cascode device, w 1.4 l 0.5 as dac_unit, short for headroom
-    rect ndiff 5.58 0.80 6.76 2.20
-    rect nfet 5.92 0.80 6.42 2.20
+    # Cascode device, w 2.75 l 0.5 as dac_unit, wide for headroom
+    rect ndiff 5.58 0.80 6.76 3.55
+    rect nfet 5.92 0.80 6.42 3.55
     rect poly 5.92 0.62 6.42 0.80
-    rect poly 5.92 2.20 6.42 3.53
-    rect ndc 5.65 0.87 5.81 2.13
-    rect ndc 6.53 0.87 6.69 2.13
-    rect pc 6.09 3.30 6.25 3.46
+    rect poly 5.92 3.55 6.42 3.92
+    rect ndc 5.65 0.87 5.81 3.48
+    rect ndc 6.53 0.87 6.69 3.48
+    rect pc 6.09 3.69 6.25 3.85
 
     # Source to vss, middle node, drain and gate pads
     rect m1 0.22 0 0.48 3.14
-    rect m1 5.00 0.82 5.86 3.14
-    rect m1 6.48 0.82 6.74 2.18
+    rect m1 5.00 0.82 5.86 3.53
+    rect m1 6.48 0.82 6.74 3.53
     rect m1 0.69 3.25 4.79 3.51
-    rect m1 6.04 3.25 6.30 3.51
+    rect m1 6.04 3.64 6.30 3.90
 
     # Gate rails on metal2
     rect m2 0 [lindex $vbn_rail 0] $right [lindex $vbn_rail 1]
@@ -80,15 +80,15 @@ proc draw_unit {name dummy} {
 
     if {$dummy} {
         # Tie middle node, drain and both gates to the vss rail
-        rect m1 5.00 0 5.86 3.14
-        rect m1 6.48 0 6.74 2.18
+        rect m1 5.00 0 5.86 3.53
+        rect m1 6.48 0 6.74 3.53
         rect m1 2.54 0 2.94 3.51
-        rect m1 6.04 2.00 6.74 3.51
+        rect m1 6.04 3.40 6.74 3.90
     } else {
         # Join the gates to their rails
         rect v1 2.64 3.28 2.84 3.48
-        rect m1 6.04 3.25 6.30 4.12
-        rect v1 6.07 3.85 6.27 4.05
+        rect m1 6.04 3.64 6.30 4.12
+        rect v1 6.07 3.87 6.27 4.07
 
         # Bring the drain up to metal2
         rect v1 6.51 [lindex $stub 0] 6.71 [lindex $stub 1]

@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "size"
 UNIT_NETLIST = ROOT / "build" / "cells" / "dac_unit.spice"
+SWITCH_NETLIST = ROOT / "build" / "cells" / "dac_switch.spice"
+UNARY_UNITS = 8
 KIT_NAME = "ihp-sg13g2"
 
 # Unit and headroom targets at ss_cold
@@ -25,7 +27,10 @@ FULL_SCALE = 2e-3
 SWITCH_VGS_MAX = 0.50
 SATURATION_MARGIN = 0.10
 COMMON_NODE_DIP = 0.07
-CASCODE_OVERDRIVE = 0.12
+CASCODE_SHARE = 0.12
+# The cascode runs below its share of the stack, because its V_dsat at slow
+# process and 85 C, not the ss_cold budget, sets the margin there.
+CASCODE_OVERDRIVE = 0.075
 SOURCE_CASCODE_LIMIT = 0.44
 
 # Fixed lengths and the sizing grid
@@ -309,11 +314,12 @@ def headroom():
     stack = common_min - COMMON_NODE_DIP - 2 * SATURATION_MARGIN
     if stack > SOURCE_CASCODE_LIMIT:
         raise SizingError("stack budget above the source plus cascode limit")
-    source_overdrive = stack - CASCODE_OVERDRIVE
+    source_overdrive = stack - CASCODE_SHARE
     if source_overdrive <= 0:
         raise SizingError("no overdrive left for the current source")
     return {"output_min": output_min, "common_min": common_min, "stack": stack,
-            "source_overdrive": source_overdrive, "cascode_overdrive": CASCODE_OVERDRIVE}
+            "source_overdrive": source_overdrive, "cascode_share": CASCODE_SHARE,
+            "cascode_overdrive": CASCODE_OVERDRIVE}
 
 
 def current_sigma(width, length, overdrive, constants):
@@ -473,23 +479,28 @@ def switch_overdrive(budget):
 
 # Slow and hot crossing
 
-def common_node_deck(corner, width):
+def common_node_deck(corner):
+    """Common node of the product's unary switch pair, all eight units on one side."""
+    if not SWITCH_NETLIST.is_file():
+        raise SizingError(f"missing {SWITCH_NETLIST}; run make {SWITCH_NETLIST.relative_to(ROOT)}")
     lib, temperature = CORNERS[corner]
-    lines = [f"* common node of one unit switch, {corner}", f".lib cornerMOSlv.lib {lib}", f".temp {temperature}",
-             f"vg g 0 {VDDA_MIN}", f"vd out 0 {VDDA_MIN - FULL_SCALE * LOAD_MAX}",
-             f"xm1 out g cn 0 sg13_lv_nmos w={microns(width)} l={microns(SWITCH_LENGTH)}",
-             f"iu cn 0 {UNIT_CURRENT:.6e}",
+    lines = [f"* common node of the unary switch pair, {corner}", f".lib cornerMOSlv.lib {lib}",
+             f".temp {temperature}", f".include {SWITCH_NETLIST}",
+             f"vg g 0 {VDDA_MIN}", f"vo out 0 {VDDA_MIN - FULL_SCALE * LOAD_MAX}", f"va other 0 {VDDA_MIN}",
+             "x1 cn g 0 out other 0 dac_switch",
+             f"iu cn 0 {UNARY_UNITS * UNIT_CURRENT:.6e}",
              ".control", "set num_threads=1", "op", "print v(cn)", ".endc", ".end", ""]
     return "\n".join(lines), ["v(cn)"]
 
 
-def hot_crossing(switch):
+def hot_crossing():
     """Repeat the headroom check at the slow corner, 85 C and the lowest supply."""
     print("size: checking headroom at mos_ss, 85 C, 1.14 V", flush=True)
-    text, names = common_node_deck("ss_hot", switch["width_per_unit"])
+    text, names = common_node_deck("ss_hot")
     common = read_prints(run_ngspice("hot_common.cir", text), names)["v(cn)"]
     _, _, point = bias_unit([f".include {UNIT_NETLIST}"], "ss_hot", "hot", common)
     return {"common": common, "point": point,
+            "room": common - point["source_vdss"] - point["cascode_vdss"],
             "cascode_margin": point["cascode_vds"] - point["cascode_vdss"]}
 
 
@@ -631,9 +642,10 @@ def report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, che
     hot_point = hot["point"]
     lines.append("")
     lines.append("Crossing at mos_ss, 85 C, 1.14 V (not a specification corner)")
-    lines.append(f"  common node {hot['common']:.3f} V with the switch above")
+    lines.append(f"  common node {hot['common']:.3f} V under the unary switch pair of dac_switch")
     lines.append(f"  source V_dsat {hot_point['source_vdss'] * 1e3:.1f} mV, cascode V_dsat "
-                 f"{hot_point['cascode_vdss'] * 1e3:.1f} mV")
+                 f"{hot_point['cascode_vdss'] * 1e3:.1f} mV, {hot['room'] * 1e3:.1f} mV above both "
+                 f"for the two margins, the dip and the vcas spread")
     lines.append(f"  cascode V_DS - V_dsat {hot['cascode_margin'] * 1e3:.1f} mV with the source at "
                  f"{SATURATION_MARGIN * 1e3:.0f} mV margin")
     return "\n".join(lines) + "\n"
@@ -672,7 +684,7 @@ def main():
 
     # Check the product cell
     check = check_unit(source, cascode, constants, budget)
-    hot = hot_crossing(switch)
+    hot = hot_crossing()
 
     # Write the results
     text = report(kit_values, a_vt, a_beta, table, budget, source, cascode, switch, check, hot)
