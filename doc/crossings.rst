@@ -17,10 +17,11 @@ Running a crossing
 ------------------
 
 The crossings use ``benches/crossings.toml``. It includes ``signoff/dac.toml``
-for the benches, cells and locked corners, and adds two corners whose passives
-are swapped against the transistors (ff_hot_wcs and ss_cold_bcs) and two rows
-on the nominal whole-core sweep (crossing_inl and crossing_dnl, at the
-specification's 1.0 and 0.5 LSB). It is kept out of ``signoff/`` because CI
+for the benches, cells and locked corners, and adds three corners and two rows.
+The corner ss_hot is crossing 1 (slow process, 1.14 V, 85 C, passives wcs),
+and ff_hot_wcs and ss_cold_bcs swap the passives against the transistors. The
+rows crossing_inl and crossing_dnl judge the nominal whole-core sweep at the
+specification's 1.0 and 0.5 LSB. It is kept out of ``signoff/`` because CI
 runs every configuration there. You can check it with ``signoff validate
 benches/crossings.toml``.
 
@@ -38,6 +39,8 @@ The crossings are numbered as in the table below. Crossing 1 is slow process at
 C and 1.26 V, 4a and 4b swap the passives against the transistors, and 5a to 5d
 set vdda and vddd apart.
 
+The table was run with the first cut's 1.4 um cascode and vcas branch. Only
+crossing 1 was run again with the present unit and bias (see the next section).
 Every figure in the table comes from the schematics. The driver and step runs
 were made before the array had its layout key, so they simulated the schematic
 array without the flag. Add ``--schematic`` to repeat them on the schematics.
@@ -369,41 +372,123 @@ Headroom at slow process and 85 C
 
 The driver rows hold the common node to 0.57 V, which is what the unit source
 and cascode need at ss_cold. At slow process and 85 C both devices need more,
-because the lower mobility raises their V_dsat. An operating point of the
-driver bench, taken on a unit of the toggling cell from the deck of the
-crossing run and from a driver run at ss_cold, shows where the margin goes.
+because the lower mobility raises their V_dsat. With the first cut's cascode
+(1.4 um by 0.5 um) and vcas diode (0.34 um by 0.7 um), an operating point of
+the driver bench on the schematic array at crossing 1 left the cascode 95 mV
+above its V_dsat settled and about 63 mV at the bottom of the 32 mV dip. Three
+sigma of that diode's 8 mV spread would have left about 39 mV.
 
-.. list-table:: Unit of the toggling cell, operating point of the driver bench
+The cascode is now 2.75 um wide in ``dac_unit`` and in the drawn array, and the
+vcas branch of ``dac_bias`` is resized so that vcas sits where the two devices
+keep equal margins at this crossing (``doc/sizing.rst``, ``doc/design_notes.rst``).
+
+The margins below come from a scratch operating-point deck. It is the deck that
+``signoff sim`` wrote for the driver bench, with the extracted array, whose
+control block saves the drain voltage and V_dsat of the cascode and source of
+one unit of the toggling cell c5 (extracted devices x88 and x584) through the
+transient. The settled value is read at 12.4 ns, before the first update, and
+the lowest from there to the end of the record at 27 ns. The decks were run
+from ``signoff sim signoff/dac.toml driver --corner NAME`` at tt, ss_cold and
+ff_hot and from ``signoff sim benches/crossings.toml driver --corner ss_hot``
+at crossing 1, all on the extracted array.
+
+.. list-table:: Unit of the toggling cell, driver bench, extracted array, without mismatch
    :header-rows: 1
 
    * - Quantity
+     - tt
      - ss_cold
-     - Crossing 1 (ss, 1.14 V, 85 C)
-   * - Common node, settled
-     - 0.655 V
-     - 0.715 V
-   * - Lowest common node in the driver run
-     - 0.625 V
-     - 0.684 V
+     - ff_hot
+     - Crossing 1 (ss_hot)
+   * - vbn
+     - 0.503 V
+     - 0.531 V
+     - 0.475 V
+     - 0.554 V
    * - vcas
+     - 0.762 V
+     - 0.790 V
+     - 0.741 V
      - 0.855 V
-     - 0.930 V
-   * - Source V_dsat and V_DS - V_dsat
-     - 214 mV and 113 mV
-     - 312 mV and 120 mV
-   * - Cascode V_dsat and V_DS - V_dsat
-     - 134 mV and 194 mV
-     - 189 mV and 95 mV
+   * - Common node, settled and lowest
+     - 0.785 V, 0.770 V
+     - 0.655 V, 0.641 V
+     - 0.912 V, 0.898 V
+     - 0.715 V, 0.701 V
+   * - Source V_dsat
+     - 262 mV
+     - 214 mV
+     - 307 mV
+     - 312 mV
+   * - Source V_DS - V_dsat, settled and lowest
+     - 106 mV, 105 mV
+     - 102 mV, 101 mV
+     - 116 mV, 115 mV
+     - 114 mV, 113 mV
+   * - Cascode V_dsat
+     - 138 mV
+     - 113 mV
+     - 159 mV
+     - 162 mV
+   * - Cascode V_DS - V_dsat, settled and at the bottom of the dip
+     - 280 mV, 265 mV
+     - 226 mV, 212 mV
+     - 330 mV, 317 mV
+     - 127 mV, 114 mV
 
-Both devices stay saturated, and the step and static figures at crossing 1 are
-normal. The cascode keeps 95 mV, though, and about 63 mV at the bottom of the
-32 mV dip, against 0.10 V in the headroom budget. The cause is vcas. Its diode
-in ``dac_bias`` (0.34 um by 0.7 um at about three unit currents) runs at a high
-overdrive, so its V_GS rises by 75 mV from -40 to 85 C, and the source takes
-that rise as extra V_DS. A vcas taken from a replica of the unit stack, which
-follows the source's V_dsat, would share the 214 mV above the two V_dsat values
-about equally. Keeping 0.10 V for each device at the bottom of the dip as well
-needs about 20 mV more common node, for example from a wider switch pair.
+vcas is common to every unit, so its spread moves the source and cascode
+margins of the whole array in opposite directions. A second scratch deck holds
+25 copies of the ``dac_bias`` schematic, each fed with an ideal 62.75 uA into
+iref, and was run with ``mos_ss_mismatch`` at 85 C and 1.14 V over 16 seeds
+(400 samples). Its vcas has a mean of 0.858 V and a sigma of 4.15 mV, for the
+diode, M10 and the PMOS mirror together. The diode alone (0.93 um by 2 um)
+gives about 3.1 mV from the fitted constants of ``make size`` (2.9 mV of
+threshold and 1.1 mV of current factor). The same deck gives 3.96 mV at
+ss_cold.
+
+.. list-table:: Margins at crossing 1 with 3 sigma of vcas
+   :header-rows: 1
+
+   * - Margin
+     - Without mismatch
+     - Less 3 sigma of the diode (9.2 mV)
+     - Less 3 sigma of the branch (12.5 mV)
+   * - Source, lowest
+     - 113 mV
+     - 104 mV
+     - 101 mV
+   * - Cascode, settled
+     - 127 mV
+     - 118 mV
+     - 115 mV
+   * - Cascode, bottom of the 14 mV dip
+     - 114 mV
+     - 105 mV
+     - 101 mV
+
+Both margins hold 0.10 V at crossing 1 with 3 sigma of the whole branch. The
+dip on the schematic array is about 30 mV, against 14 mV on the drawn array,
+whose cell bus adds about 200 fF to the common node, so on the schematic array
+the cascode would keep about 97 mV at the bottom of the dip without mismatch.
+At ss_cold the source keeps 101 mV without mismatch and about 89 mV with
+3 sigma of the branch, because a diode that matches well enough for crossing 1
+still rises 66 mV from -40 to 85 C.
+
+.. list-table:: Crossing 1 with the wider cascode, extracted array
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Result (limit)
+     - Command
+   * - static, 20 samples
+     - INL 0.183 LSB, DNL 0.103 LSB (worst samples), span 211.1 to 214.4 mV
+     - met (1.0 LSB, 0.5 LSB)
+     - ``signoff sim benches/crossings.toml static --corner ss_hot --samples 20``
+   * - driver
+     - dip 0.014 V, lowest 0.701 V, crossing 1.102 V, delay 0.70 ns
+     - met (0.07 V, 0.57 V)
+     - ``signoff sim benches/crossings.toml driver --corner ss_hot``
 
 Wake-up at 85 C
 ---------------
@@ -423,6 +508,9 @@ Not run
 These were not run at the crossings:
 
 * the static and wake benches at crossing 5 (vdda and vddd apart),
-* mismatch samples of any bench, so the specification's INL and DNL rows,
+* mismatch samples of any bench except the static bench at crossing 1, so the
+  specification's INL and DNL rows at the other crossings,
+* any bench at crossings 2 to 5 with the 2.75 um cascode and the resized vcas
+  branch,
 * the power, pdsplit, function and agreement benches, and the model,
 * the step and driver benches on the extracted array, except at crossing 1.

@@ -115,16 +115,37 @@ Cascode margin at slow process and 85 C
 ---------------------------------------
 
 The crossing runs in ``doc/crossings.rst`` put the unit at slow process, 85 C
-and 1.14 V. Every row holds there, but the cascode keeps only 95 mV above its
-V_dsat in the settled state and about 63 mV at the bottom of the common-node
-dip, against 0.10 V in the headroom budget. The cause is the vcas diode in
-``dac_bias``. It runs at a high overdrive, so its V_GS rises by 75 mV from
--40 to 85 C, and the source device takes that rise as extra V_DS while the
-cascode loses it. The static and step figures there are normal, so the first
-cut keeps this bias. A vcas taken from a replica of the unit stack, which
-tracks the source's V_dsat, would share the margin between the two devices,
-and about 20 mV more common node (a wider switch pair) would keep 0.10 V for
-each device at the bottom of the dip.
+and 1.14 V. Every row held there, but the first cut's cascode (1.4 um by
+0.5 um) kept only 95 mV above its V_dsat in the settled state and about 63 mV
+at the bottom of the common-node dip, against 0.10 V in the headroom budget,
+and its vcas diode (0.34 um by 0.7 um) spread by about 8 mV. The common node
+left 214 mV above the two V_dsat values, too little for two margins, the dip
+and the spread of vcas, however vcas is placed.
+
+The cascode is now 2.75 um wide, which leaves about 240 mV, and the vcas branch
+of ``dac_bias`` is resized so that vcas sits where the source and the cascode
+keep equal margins at that crossing. The vcas diode is 0.93 um by 2 um, and
+M10 is the unit source scaled by four in W and L. Its current falls about
+15 % against I_u from -40 to 85 C, which holds the diode's rise over that range
+to 66 mV. The driver bench on the drawn array then keeps 113 mV for the source
+and 114 mV for the cascode at the bottom of the dip, and 3 sigma of vcas
+(12 mV for the whole branch) still leaves 0.10 V (``doc/crossings.rst``).
+
+Longer vcas diode lost the source margin at ss_cold
+---------------------------------------------------
+
+The first resize gave the vcas diode more area by making it longer
+(1.42 um by 3 um, fed from the first cut's M10), which cut the spread of vcas
+to about 4 mV at slow process and 85 C. In scratch operating points of the
+bias alone, that diode's V_GS rose by 113 mV from -40 to 85 C, against 76 mV
+for the first cut's diode, because its overdrive sits further from the
+temperature-stable point. Centred at the hot crossing, vcas then fell to
+0.751 V at ss_cold, where the source keeps 0.10 V only above 0.80 V. A shorter
+diode rises less but spreads more, so length alone could not hold both. The
+fix is the long M10 described above, whose falling current takes about 36 mV
+out of the diode's rise, so that a 2 um diode with 1.86 um2 of area holds the
+source margin at ss_cold (101 mV at the bottom of the dip, without mismatch).
+The slip was not kept.
 
 Model's first period started from the reset code
 ------------------------------------------------

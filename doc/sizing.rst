@@ -30,8 +30,8 @@ above it steers the current. The unit is the leaf cell ``dac_unit``.
      - 2.36 um / 4.40 um
      - Area for 1.0 % current sigma at 250 mV overdrive, W/L from the kit's K' at ss_cold
    * - M2 (cascode)
-     - 1.40 um / 0.50 um
-     - 120 mV overdrive at ss_cold, the least that keeps it out of weak inversion
+     - 2.75 um / 0.50 um
+     - 75 mV overdrive at ss_cold, so that its V_dsat at slow process and 85 C leaves room for both margins
 
 Both devices leave ``as`` and ``ad`` at zero, so the kit's MOS subcircuit
 computes the junction areas from the width.
@@ -131,17 +131,23 @@ ss_cold (1.14 V, -40 C, rppd worst case) the chain is:
      - 0.100 V each
    * - Source plus cascode overdrive (limit 0.44 V)
      - 0.370 V
-   * - Cascode overdrive
+   * - Cascode share of that
      - 0.120 V
    * - Source overdrive
      - 0.250 V
+   * - Cascode overdrive, as sized
+     - 0.075 V
 
 The square law only starts the search. The script takes K' from an
 operating point of the trial unit at ss_cold (``mos_ss``, -40 C), with vbn set
 for I_u and vcas set for a source V_DS of V_dsat + 0.10 V, solves again, and
 stops when both overdrives (V_GS - V_T from the model) are within 3 mV of
 their targets. L is rounded up to 0.05 um and W to 0.01 um. The cascode length
-is fixed at 0.5 um and its width is solved for 120 mV. For the switch, the
+is fixed at 0.5 um and its width is solved for 75 mV, below its 120 mV share
+of the stack. At ss_cold the share would do, but at slow process and 85 C the
+cascode's V_dsat takes part of the room that the source, the common-node dip
+and the spread of vcas need, so the cascode is made as wide as that crossing
+asks (see the last section). For the switch, the
 script finds the width per unit at L = 0.4 um that carries I_u at
 V_GS = 0.50 V with its source at 0.64 V.
 
@@ -179,22 +185,22 @@ Every geometry lies within 10 % of the fitted lines.
      - Cascode (M2)
    * - V_GS
      - 0.538 V
-     - 0.531 V
+     - 0.478 V
    * - V_T
      - 0.288 V
-     - 0.414 V
+     - 0.404 V
    * - Overdrive
      - 250.0 mV
-     - 117.0 mV
+     - 73.4 mV
    * - V_dsat
      - 218.6 mV
-     - 136.1 mV
+     - 114.4 mV
    * - V_DS - V_dsat
      - 99.9 mV
-     - 185.3 mV
+     - 207.0 mV
    * - Drain junction area
      - 0.802 um2
-     - 0.476 um2
+     - 0.935 um2
 
 .. list-table:: Unit figures
    :header-rows: 1
@@ -202,7 +208,7 @@ Every geometry lies within 10 % of the fitted lines.
    * - Figure
      - Value
    * - vbn, vcas at ss_cold
-     - 0.5375 V, 0.8496 V
+     - 0.5376 V, 0.7964 V
    * - sigma(I_u)/I_u, matching relation
      - 0.999 %
    * - sigma(I_u)/I_u, 384 sampled units
@@ -219,10 +225,37 @@ Slow corner at 85 C
 -------------------
 
 The script also repeats the headroom check with ``mos_ss`` at 85 C and 1.14 V,
-which is not one of the specification's corners. There the switch threshold
-drops, so the common node rises to 0.680 V, but the lower mobility raises the
-source V_dsat to 315.7 mV and the cascode V_dsat to 191.2 mV. With the source
-kept at 0.10 V margin, the cascode is left with 73.3 mV, so at that crossing
-the margin is short of 0.10 V and nothing is left for the common-node dip. The
-devices stay saturated. The summary prints these figures on every run, and
-they do not fail it.
+which is not one of the specification's corners. There it takes the common
+node from the product's unary switch pair in ``build/cells/dac_switch.spice``,
+with eight unit currents on one side and the other output at the lowest output
+voltage, because that node, not the minimum switch above, is the one that the
+units see. The lower mobility raises the source V_dsat to 315.7 mV and the
+cascode V_dsat to 162.9 mV, so 233.7 mV is left above both for the two 0.10 V
+margins, the common-node dip and the spread of vcas. The summary prints these
+figures on every run, and they do not fail it.
+
+The row of the 1.4 um cascode comes from the same check run once on a copy of
+the unit netlist with that width.
+
+.. list-table:: Room above both V_dsat at mos_ss, 85 C, 1.14 V, from make size
+   :header-rows: 1
+
+   * - Cascode W / L
+     - Cascode V_dsat
+     - Room above both V_dsat
+   * - 1.40 um / 0.50 um, before
+     - 190.1 mV
+     - 206.5 mV
+   * - 2.75 um / 0.50 um
+     - 162.9 mV
+     - 233.7 mV
+
+The room that a width buys shrinks as the cascode nears weak inversion. In the
+driver bench at that crossing (scratch operating-point runs, schematic array),
+widths of 1.4, 2.8, 4.2 and 5.6 um left 214, 239, 249 and 254 mV. The 75 mV
+target gives 2.75 um, whose room in the bench on the drawn array (241 mV) just
+covers 2 x 0.10 V, the 14 mV dip of the drawn array and 3 sigma of vcas
+(12.5 mV) on each side. It still fits the unit's 4.4 um height as one finger.
+``dac_bias`` sets vcas so that the source and cascode share the room equally at
+that crossing, and ``doc/crossings.rst`` gives the margins that the benches
+show.
