@@ -351,10 +351,11 @@ T {whenever pd is low, otherwise vbn} 5390 -254 0 0 0.2 0.2 {}
 T {decays below the trip and the} 5390 -236 0 0 0.2 0.2 {}
 T {boost fires again} 5390 -218 0 0 0.2 0.2 {}
 T {502.9 mV} 5480 -54 0 0 0.2 0.2 {layer=13}
-T {828.9 mV} 5480 4 0 0 0.2 0.2 {layer=13}
+T {762.3 mV} 5480 4 0 0 0.2 0.2 {layer=13}
 T {62.60 uA from the iref pin} -180 -178 0 0 0.2 0.2 {layer=13}
 T {7.82 uA in each diode} 1540 290 0 0 0.2 0.2 {layer=13}
-T {pg 702.2 mV, 8.05 uA} 2940 -140 0 0 0.2 0.2 {layer=13}
-T {23.80 uA} 3680 30 0 0 0.2 0.2 {layer=13}
+T {pg 672.4 mV, 11.03 uA} 2940 -140 0 0 0.2 0.2 {layer=13}
+T {21.86 uA} 3680 30 0 0 0.2 0.2 {layer=13}
+T {vcas branch and vcas at tt: driver bench with the extracted array, scratch operating point} 2900 330 0 0 0.2 0.2 {layer=13}
 T {3.58 uA, det 32 mV} 4360 -150 0 0 0.2 0.2 {layer=13}
 T {tt operating point at code 128 from the noise bench (signoff sim signoff/dac.toml noise --corner tt), schematic leaves and extracted array} -200 440 0 0 0.2 0.2 {}

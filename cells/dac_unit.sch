@@ -33,9 +33,9 @@ N -180 280 20 280 {}
 N 20 280 140 280 {}
 N 20 0 140 0 {}
 N 140 0 140 280 {}
-T {0.787 V} 30 -110 0 0 0.2 0.2 {layer=13}
-T {0.829 V} -150 -30 0 0 0.2 0.2 {layer=13}
+T {0.785 V} 30 -110 0 0 0.2 0.2 {layer=13}
+T {0.762 V} -150 -30 0 0 0.2 0.2 {layer=13}
 T {0.503 V} -150 130 0 0 0.2 0.2 {layer=13}
-T {0.376 V} 30 90 0 0 0.2 0.2 {layer=13}
-T {I_u 7.65 uA at d = 0.787 V} -150 200 0 0 0.2 0.2 {layer=13}
-T {tt figures: schematic netlists, whole-core transient op_tt (codes 120 and 135)} -200 340 0 0 0.2 0.2 {}
+T {0.368 V} 30 90 0 0 0.2 0.2 {layer=13}
+T {I_u 7.64 uA at d = 0.785 V} -150 200 0 0 0.2 0.2 {layer=13}
+T {tt figures: driver bench with the extracted array, a unit of the toggling cell before its first update} -200 340 0 0 0.2 0.2 {}

@@ -164,6 +164,33 @@ def test_headroom_budget():
     assert budget["source_overdrive"] == pytest.approx(0.25)
 
 
+def test_source_overdrive_follows_the_cascode_share_not_its_sizing(monkeypatch):
+    monkeypatch.setattr(size, "CASCODE_OVERDRIVE", 0.05)
+    assert size.headroom()["source_overdrive"] == pytest.approx(0.25)
+    monkeypatch.setattr(size, "CASCODE_SHARE", 0.15)
+    assert size.headroom()["source_overdrive"] == pytest.approx(0.22)
+
+
+# Common node at the slow, hot crossing
+
+def test_common_node_deck_loads_the_unary_switch(tmp_path, monkeypatch):
+    switch = tmp_path / "dac_switch.spice"
+    switch.write_text(".subckt dac_switch cn gp gn outp outn vss\n.ends\n")
+    monkeypatch.setattr(size, "SWITCH_NETLIST", switch)
+    text, names = size.common_node_deck("ss_hot")
+    assert f".include {switch}" in text
+    assert ".temp 85.0" in text and "mos_ss" in text
+    assert "iu cn 0 6.274510e-05" in text
+    assert names == ["v(cn)"]
+
+
+def test_common_node_deck_needs_the_switch_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "SWITCH_NETLIST", tmp_path / "missing.spice")
+    monkeypatch.setattr(size, "ROOT", tmp_path)
+    with pytest.raises(size.SizingError):
+        size.common_node_deck("ss_hot")
+
+
 def test_worst_margin_in_both_orders():
     assert size.worst_margin({"source": 0.10, "cascode": 0.18}) == ("source", 0.10)
     assert size.worst_margin({"source": 0.18, "cascode": 0.10}) == ("cascode", 0.10)
