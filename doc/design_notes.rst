@@ -130,8 +130,8 @@ M10 is the unit source scaled by four in W and L. Its current falls about
 to 66 mV. The driver bench on the drawn array then keeps 113 mV for the source
 and 114 mV for the cascode at the bottom of the dip, and 3 sigma of vcas
 (12 mV for the whole branch) still leaves 0.10 V (``doc/crossings.rst``).
-The wider cascode doubles the gate area on the vcas line and M10 adds about
-1.3 pF to vbn, but the wake bench at tt gave 197 ns instead of 212 ns
+The wider cascode doubles the gate area on the vcas line and M10 adds an estimated
+1.2 pF of gate to vbn, but the wake bench at tt gave 197 ns instead of 212 ns
 (``signoff sim signoff/dac.toml wake --corner tt``). The wake was not run at
 the other corners.
 
