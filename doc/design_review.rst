@@ -156,10 +156,9 @@ that covers it. A finding whose cover is still missing is listed in
      - Headroom at slow process, 85 C and 1.14 V is about 95 mV worse than at
        ss_cold, and no CI corner covers it.
      - Serious
-     - The crossing is run outside CI. Every row holds there, but the cascode
-       keeps 95 mV above V_dsat against the 0.10 V budget, because vcas rises
-       75 mV from -40 to 85 C. A vcas from a replica of the unit stack is the
-       proposed fix, not built yet.
+     - The crossing is run outside CI. Every row held there, but the first
+       cut's cascode kept 95 mV above V_dsat against the 0.10 V budget. The
+       wider cascode of R13 now keeps 0.10 V there.
      - ``doc/crossings.rst``.
    * - R8
      - The project reads raw files with its own reader where a maintained
@@ -214,8 +213,14 @@ that covers it. A finding whose cover is still missing is listed in
        process, 85 C and 1.14 V, and about 39 mV with 3 sigma of the vcas
        diode.
      - Serious
-     - COVER_R13_FIX
-     - COVER_R13
+     - The cascode is 2.75 um wide, as ``make size`` finds, and the vcas
+       branch is resized so that source and cascode keep equal margins at
+       that crossing (vcas diode 0.93 um by 2 um, fed by a long device whose
+       current falls with temperature). Both keep 113 to 114 mV at the bottom
+       of the dip, and about 101 mV with 3 sigma of the vcas branch.
+     - The static bench with 20 samples and the driver bench at corner
+       ``ss_hot`` of ``benches/crossings.toml``, recorded in
+       ``doc/crossings.rst``, and ``make size``.
    * - R14
      - The full-scale step kicks the outputs to 1.36 V at ff_hot, outside the
        1.03 to 1.26 V that the pin tables gave.
