@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tekwake import ngspice  # noqa: E402
+
 BUILD = ROOT / "build" / "size"
 UNIT_NETLIST = ROOT / "build" / "cells" / "dac_unit.spice"
 SWITCH_NETLIST = ROOT / "build" / "cells" / "dac_switch.spice"
@@ -117,15 +120,10 @@ def prepare(kit):
 def run_ngspice(deck_name, text):
     deck = BUILD / deck_name
     deck.write_text(text)
-    log = deck.with_suffix(".log")
-    env = dict(os.environ, PDK=KIT_NAME)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=BUILD, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
-        raise SizingError(f"ngspice failed on {deck} (see {log})")
-    return output
+    try:
+        return ngspice.run(deck, env={"PDK": KIT_NAME})
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def run_parallel(jobs):
@@ -154,21 +152,10 @@ def read_columns(path, names, rows):
 
 
 def read_prints(output, names):
-    values = {}
-    for match in re.finditer(r"^(\S+) = (\S+)\s*$", output, re.M):
-        values[match.group(1).lower()] = match.group(2)
-    result = {}
-    for name in names:
-        text = values.get(name.lower())
-        if text is None:
-            raise SizingError(f"ngspice printed no value for {name}")
-        try:
-            result[name] = float(text)
-        except ValueError:
-            raise SizingError(f"ngspice printed {text!r} for {name}") from None
-        if not math.isfinite(result[name]):
-            raise SizingError(f"ngspice printed {text!r} for {name}")
-    return result
+    try:
+        return ngspice.read_prints(output, names)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 # Pelgrom fit
