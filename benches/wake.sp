@@ -18,25 +18,27 @@ vpd pd0 vss pwl(0 {asleep*vdd} {release} {asleep*vdd} {release+100p} 0)
 .control
 set num_threads=1
 
-* integrate by trapezoids
-* Gear at reltol 1e-3 took 1.6 times as long. At tt the step figures moved by
-* 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
-option method=trap reltol=2e-3
-save v(clk) v(outp) v(outn) v(pd)
-
 * reference levels from a run that is never powered down, mid-scale read at 47.4 ns
+* Trapezoids at reltol 2e-3 as in the other whole-macro transients. chgtol
+* 1e-13 cut the wake run's iterations by a quarter at tt and moved its wake time
+* by one reading.
+option method=trap reltol=2e-3 chgtol=1e-13
+save v(clk) v(outp) v(outn) v(xdut.xcore.vbn)
 tran 200p 50n
-write wake_ref.raw v(clk) v(outp) v(outn)
+write wake_ref.raw v(clk) v(outp) v(outn) v(xdut.xcore.vbn)
+rusage totiter
 
 * wake from power-down, which starts settled from the operating point
-* The record ends 570 ns after release. At tt the outputs enter the band 232 ns
-* after release and move 0.038 LSB over the last 100 ns of a 450 ns record, so
-* the 100 ns slower wake of ff_hot still passes the drift check. A slower wake
-* fails, either outside the band at the end or drifting.
+* The record ends 420 ns after release. A wake that enters the band later than
+* about 240 ns after release, with the tail's 60 ns time constant, still drifts
+* over the last 100 ns and fails, as does one still outside the band at the end.
+* reset drops the options given before it, so they are given again.
 alterparam asleep=1
 reset
-tran 200p 600n
-write wake.raw v(clk) v(outp) v(outn) v(pd)
+option method=trap reltol=2e-3 chgtol=1e-13
+save v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.xbias.kick)
+tran 200p 450n
+write wake.raw v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.xbias.kick)
 rusage
 rusage totiter
 .endc

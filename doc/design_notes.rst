@@ -216,7 +216,118 @@ only after the boost, and its rise pushed vbn 34 mV high, which decayed with
 the 52 ns time constant. The wake bench on the trial netlist gave 312 ns at tt
 instead of 212 ns, so the change was not kept. A next attempt should bring vcas
 up during the boost, so that its coupling into vbn lands before the detector
-decides. ``wake_fast`` stays a stretch row, missed at ff_hot.
+decides. The next note describes the boost that was kept.
+
+Boost ended on the reference current
+------------------------------------
+
+The bias now ends its boost on iref itself and brings vcas up during the
+boost. From the release until the boost ends, M48 steers iref into det, which
+the eight unit sources M40, M41 and M70 to M75 pull down. det falls once they
+sink iref, which is when vbn reaches its final value, and the boost then ends
+and M20 and M21 join iref to vbn. M42 presets det high in power-down. During
+the boost M58 drives vcas from vdda, and M61 switches seven copies of M13 onto
+vcas, so that vcas settles near its final level within about 10 ns of the
+release, before vbn. The unit sources are then in saturation while vbn rises,
+and vcas no longer moves vbn after the boost. M47 grew from 2 um to 3 um.
+
+The wake bench gives these figures on the schematic with the extracted array,
+one run each (``signoff sim signoff/dac.toml wake --corner X``, the bench as
+committed with its 450 ns record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``wake.wake_ns``
+     - ``wake.vbn_boost_mv``
+     - Before
+   * - tt
+     - 37.3 ns
+     - +1.9 mV
+     - 212 ns
+   * - ss_cold
+     - 142.3 ns
+     - -6.0 mV
+     - 237 ns
+   * - ff_hot
+     - 202.3 ns
+     - +12.5 mV
+     - 327 ns
+
+``vbn_boost_mv`` is vbn, where the boost gate rises, less vbn at the end of the
+reference run. The power rows moved little: pd_current is 2.22 uA at ff_hot
+(2.14 uA before, ``signoff sim signoff/dac.toml power --corner ff_hot``),
+pd_current_split 2.22 uA (2.15 uA, pdsplit at ff_hot), and active_power
+2.88 mW at tt (``power --corner tt``). Six more detector sources leak from the
+preset det in power-down.
+
+Three versions failed first, in a scratch deck of the whole core with the clock
+stopped and the code lines held at mid-scale, which settles within about 10 ns
+of the wake bench at tt. Its figure is the time until both outputs stay within
+0.5 LSB of their level 800 ns after release.
+
+- Ten detector sources (80 % of the current) and an NMOS follower on vcas. The
+  follower left vcas at 0.6 V, the boost ended 35 mV short at tt, and the
+  outputs settled after 252 ns.
+- Eight detector sources and seven copies of M10 and of M13 switched in during
+  the boost, so that vcas followed vbn. vcas reached 0.91 V when the boost
+  ended, because pg then still carried the boosted current, and its fall pulled
+  vbn 6 mV low (213 ns at tt).
+- The same with copies of M11 and M12 as well. The larger pg node lagged vbn,
+  vcas stayed near 0.25 V until the boost ended, and its rise pushed vbn 45 mV
+  high (316 ns at tt).
+
+The boost strength sets the end error. In the scratch deck M47 of 2 um ended
+the boost 9 mV short at tt and 4 um ended it 20 mV high at ff_hot, where the
+outputs then settled after 236 ns. 3 um sits between them at every corner.
+
+Cost of the wake bench
+----------------------
+
+The wake bench took about 51,000 Newton iterations for its wake run at tt and
+155,000 for its three corners. ngspice's ``reset``, which the bench needs to
+rerun the circuit powered down, also drops the options given before it, so the
+wake run integrated by Gear at reltol 1e-3 and not by trapezoids at 2e-3 as
+the comment said. A small test deck confirmed that an option given before
+``reset`` has no effect after it. The bench now gives its options again after
+``reset``, adds ``chgtol=1e-13``, ends the record 420 ns after release instead
+of 570 ns, and prints the iterations of its reference run as well, which
+``reset`` had left out of the count.
+
+Each change was run at tt on the new bias, the first row with ``signoff sim
+signoff/dac.toml wake --corner tt`` on the bench as it was, the next two by
+hand from the assembled deck with the 600 ns record, and the last with
+``signoff sim`` on the committed bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Iterations, reference and wake run
+     - ``wake.wake_ns``
+   * - Gear at reltol 1e-3 for the wake run, as before
+     - 3,534 (not printed before) and 51,112
+     - 47.3 ns
+   * - Trapezoids at reltol 2e-3 after ``reset``
+     - 3,534 and 31,969
+     - 42.3 ns
+   * - The same with ``chgtol=1e-13``
+     - 2,553 and 23,280
+     - 37.3 ns
+   * - The same with the 450 ns record, as committed
+     - 2,553 and 17,430
+     - 37.3 ns
+
+Each option moved the wake by one reading, 5 ns, because the outputs cross
+the band edge slowly at tt. The readings of the first 120 ns after release
+differ by up to 0.4 LSB between Gear and trapezoids, and by up to 0.12 LSB
+with ``chgtol``, which is below the tolerance that reltol allows on a 1.15 V
+output. The shorter record moves no reading that the wake time uses. At ff_hot
+the outputs move 0.055 LSB over the last 100 ns of the shorter record, against
+the 0.1 LSB drift limit, so a wake much slower than 200 ns at ff_hot now fails
+the bench instead of being judged. The three corners took 61,103 iterations in
+all: 2,553 and 17,430 at tt, 2,415 and 17,432 at ff_hot and 2,752 and 18,521 at ss_cold.
 
 Fit refused the planted column swap
 -----------------------------------

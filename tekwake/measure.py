@@ -196,6 +196,15 @@ def wake(instants, outp, outn, released, ref, stop):
     return Wake(float(settled - released), float(drift))
 
 
+def boost_error(time, vbn, kick, released, final):
+    """vbn less its final value where the boost gate rises, once, after the release"""
+    rises = edges(time, kick, False, "boost gate")
+    rises = rises[rises > released]
+    if rises.size != 1:
+        raise MeasureError(f"boost gate rises {rises.size} times after the release, expected once")
+    return float(np.interp(rises[0], time, vbn) - final)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -14,6 +14,8 @@ from tekwake.rawfile import RawError, read
 SWEEP_VECTOR = "v(v-sweep)"
 SWEEP = "vcode 0 255 1"
 EDGE_TOLERANCE = 0.5e-9
+VBN = "v(xdut.xcore.vbn)"
+BOOST_GATE = "v(xdut.xcore.xbias.kick)"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
@@ -186,6 +188,7 @@ def run_wake(folder, args):
     words = [len(sequence) - 1 - sequence[::-1].index(code)
              for code in (0, patterns.FULL_SCALE, patterns.MID_SCALE)]
     edges = falling(ref, "wake_ref.raw", [patterns.reading_index(word) for word in words])
+    vbn_final = ref[VBN][-1]
     outp = measure.readings(ref["time"], ref["v(outp)"], edges)
     outn = measure.readings(ref["time"], ref["v(outn)"], edges)
     reference = measure.reference(*zip(outp, outn))
@@ -203,8 +206,11 @@ def run_wake(folder, args):
     log("wake", f"release at {released * 1e9:.3f} ns")
     result = measure.wake(found - GUARD, measure.readings(time, plot["v(outp)"], found),
                           measure.readings(time, plot["v(outn)"], found), released, reference, stop)
+    boost = measure.boost_error(time, plot[VBN], plot[BOOST_GATE], released, vbn_final)
+    log("wake", f"vbn {vbn_final * 1e3:.2f} mV settled, {boost * 1e3:+.2f} mV from it "
+        "at the end of the boost")
     return {"wake_ns": result.wake * 1e9, "drift_lsb": result.drift_lsb,
-            "span_mv": reference.span * 1e3}
+            "span_mv": reference.span * 1e3, "vbn_boost_mv": boost * 1e3}
 
 
 BENCHES = {"static": run_static, "step": run_step, "function": run_function, "wake": run_wake}

@@ -116,11 +116,35 @@ def transient(sequence, signal):
     vectors = {"time": time, "v(clk)": clock(time, signal.get("clock_shift_ns", 0) * 1e-9),
                "v(outp)": outp, "v(outn)": outn, "v(vdda)": np.full_like(time, VDDA)}
     for name in signal.get("drop", []):
-        vectors.pop(name)
+        vectors.pop(name, None)
     if "release_ns" in signal:
         release = signal["release_ns"] * 1e-9
         vectors["v(pd)"] = np.interp(time, [release - RAMP / 2, release + RAMP / 2], [VDDA, 0.0])
     return vectors
+
+
+def bias(time, signal, asleep):
+    """vbn and the boost gate, the boost ending vbn_boost_mv from the final vbn"""
+    final = signal.get("vbn_v", 0.5)
+    if not asleep:
+        return {"v(xdut.xcore.vbn)": np.full_like(time, final),
+                "v(xdut.xcore.xbias.kick)": np.full_like(time, VDDA)}
+    release = signal["release_ns"] * 1e-9
+    ends = [release + value * 1e-9 for value in signal.get("boost_ns", [20])]
+    end = ends[0]
+    peak = final + signal.get("vbn_boost_mv", 10) * 1e-3
+    tau = signal.get("wake_tau_ns", 50) * 1e-9
+    since = np.maximum(time - end, 0)
+    vbn = np.where(time < end, peak * np.clip((time - release) / (end - release), 0, 1),
+                   final + (peak - final) * np.exp(-since / tau))
+    corners, levels = [release - RAMP / 2, release + RAMP / 2], [VDDA, 0.0]
+    for rise, fall in zip(ends, ends[1:] + [None]):
+        corners += [rise - RAMP / 2, rise + RAMP / 2]
+        levels += [0.0, VDDA]
+        if fall is not None:
+            corners += [fall - 40e-9 - RAMP / 2, fall - 40e-9 + RAMP / 2]
+            levels += [VDDA, 0.0]
+    return {"v(xdut.xcore.vbn)": vbn, "v(xdut.xcore.xbias.kick)": np.interp(time, corners, levels)}
 
 
 def static_sweep(signal):
@@ -159,15 +183,22 @@ def build_case(case, folder):
     if bench == "static":
         main = folder / "static.raw"
         write_raw(main, "DC transfer characteristic", static_sweep(signal))
+    elif bench == "wake":
+        main = folder / "wake.raw"
+        vectors = transient(SEQUENCES[bench], signal)
+        vectors.update(bias(vectors["time"], signal, True))
+        for name in signal.get("drop", []):
+            vectors.pop(name, None)
+        write_raw(main, "Transient Analysis", vectors)
+        reference = {key: value for key, value in signal.items()
+                     if not key.startswith(("release", "current", "wake_tau", "drop"))}
+        reference["stop_ns"] = case.get("reference_stop_ns", signal["stop_ns"])
+        vectors = transient(SEQUENCES[bench], reference)
+        vectors.update(bias(vectors["time"], reference, False))
+        write_raw(folder / "wake_ref.raw", "Transient Analysis", vectors)
     else:
         main = folder / f"{bench}.raw"
         write_raw(main, "Transient Analysis", transient(SEQUENCES[bench], signal))
-    if bench == "wake":
-        reference = {key: value for key, value in signal.items()
-                     if not key.startswith(("release", "current", "wake_tau"))}
-        reference["stop_ns"] = case.get("reference_stop_ns", signal["stop_ns"])
-        write_raw(folder / "wake_ref.raw", "Transient Analysis",
-                  transient(SEQUENCES[bench], reference))
     if "corrupt" in case:
         corrupt(folder / case.get("corrupt_file", main.name), case["corrupt"])
     return folder

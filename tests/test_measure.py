@@ -284,6 +284,39 @@ def test_wake_failures():
         measure.wake(instants, outp, outn, 2000 * NS, ref, 1500 * NS)
 
 
+def boost_record(ends_ns, peak_mv):
+    time = np.linspace(0, 300 * NS, 3001)
+    corners, levels = [29.95 * NS, 30.05 * NS], [1.2, 0.0]
+    for number, end in enumerate(ends_ns):
+        if number:
+            corners += [(end - 30) * NS, (end - 29.9) * NS]
+            levels += [1.2, 0.0]
+        corners += [(end - 0.05) * NS, (end + 0.05) * NS]
+        levels += [0.0, 1.2]
+    kick = np.interp(time, corners, levels)
+    vbn = np.interp(time, [30 * NS, ends_ns[0] * NS, 300 * NS],
+                    [0.0, 0.5 + peak_mv * 1e-3, 0.5])
+    return time, vbn, kick
+
+
+@pytest.mark.parametrize("peak_mv", [12.0, -7.0])
+def test_boost_error_sign(peak_mv):
+    time, vbn, kick = boost_record([60], peak_mv)
+    error = measure.boost_error(time, vbn, kick, 30.05 * NS, 0.5)
+    assert error == pytest.approx(peak_mv * 1e-3, abs=1e-6)
+
+
+def test_boost_error_failures():
+    time, vbn, kick = boost_record([60, 150], 10.0)
+    with pytest.raises(MeasureError, match="rises 2 times"):
+        measure.boost_error(time, vbn, kick, 30.05 * NS, 0.5)
+    time, vbn, kick = boost_record([60], 10.0)
+    with pytest.raises(MeasureError, match="rises 0 times"):
+        measure.boost_error(time, vbn, kick, 100 * NS, 0.5)
+    with pytest.raises(MeasureError, match="no logic edges"):
+        measure.boost_error(time, vbn, np.full_like(time, 1.2), 30.05 * NS, 0.5)
+
+
 # Cases through the post script
 
 def test_cases_present():

@@ -1,11 +1,11 @@
 # Bias restarts at 60 % of its current
 bench = "wake"
-deck = ".tran 50p 50n\n.tran 10p 600n"
+deck = ".tran 50p 50n\n.tran 10p 450n"
 
 reference_stop_ns = 50
 
 [signal]
-stop_ns = 600
+stop_ns = 450
 release_ns = 30
 current = 0.6
 
