@@ -495,3 +495,41 @@ Attempts on the binary cells' lag
 The remaining cause is the 1-unit cell's common node in the drawn array,
 where coupling to other cn nets (51 fF for 7.8 uA) outweighs everything that
 the slice can pad. Row ``cell_skew`` stays open at 101.7 to 109.7 ps at tt.
+
+CI cost counted in iterations
+-----------------------------
+
+The same CI run took about 10 ms a Newton iteration of the whole macro on one
+machine and about 20 ms on another, so the CI budget is now kept in iterations
+(550,000 in all), which ``.ci/run`` prints for every bench beside its time. The
+largest item was the agreement ramp, nine 350 ns transients of about 25,400
+iterations each. The ramp is read at settled instants, so it now runs at
+reltol 3e-3 with a charge tolerance of 1e-13. On tt sample 1 that took 17,506
+iterations and moved the readings by 0.0008 LSB and the period means by
+0.0015 LSB (chgtol alone took 18,672 and moved the readings by 0.0010 LSB).
+
+The same charge tolerance does not suit the function and power decks. On the
+function deck at tt it moved single readings by up to 0.09 LSB (worst error
+0.099 LSB against 0.014 LSB), because the large code steps leave slow tails
+that the charge tolerance lets drift, and on the power deck it moved the idle
+current by 0.065 uA. Both decks therefore run at reltol 3e-3 alone, which took
+15,794 instead of 17,117 iterations on function (worst error 0.0165 against
+0.0143 LSB) and 15,394 instead of 16,277 on power (active power within
+0.0002 mW, idle current 0.191 against 0.200 uA). The step deck times edges and
+keeps reltol 2e-3.
+
+Odd and even cells apart
+------------------------
+
+The fit's switching run moves all 34 cells on one edge, which cancels the
+coupling between neighbouring common nodes. A second run now switches the odd
+cells and the even cells on separate edges. On the first tt sample of the sfdr
+bench the largest difference of any cell's instant between the two runs was
+90.1 ps at the 2-unit cell before the output-stage change and 77.5 ps after it
+(``signoff sim signoff/dac.toml sfdr --corner tt --samples 5``). A common node
+whose neighbours do not move loses the help of their coupled swing, so the
+binary cells, whose own capacitance per unit of current is smallest against
+their coupling, move furthest. The figure is printed as ``sfdr.oddeven_ps``
+and gates nothing, and the model keeps the instants of the run with all cells
+together. The run costs about 3,200 iterations, so it is made on the first
+sample of each corner alone.
