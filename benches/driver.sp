@@ -29,8 +29,44 @@ xlatch d en pd gp gn vdda vss dac_latch
 xswitch cn gp gn outp outn vss dac_switch
 xload outp outn vdda vss dac_load
 
-* latch loads of the other 33 slices, wire loads and pads
-cwen en vss 230f
+* the other 33 latches on en, their data held as at code 40
+* Real latches rather than a lumped capacitor, because their gate load on en is nonlinear
+xlatch0 vddd en pd gp0 gn0 vdda vss dac_latch
+xlatch1 vddd en pd gp1 gn1 vdda vss dac_latch
+xlatch2 vddd en pd gp2 gn2 vdda vss dac_latch
+xlatch3 vddd en pd gp3 gn3 vdda vss dac_latch
+xlatch4 vddd en pd gp4 gn4 vdda vss dac_latch
+xlatch5 vss en pd gp5 gn5 vdda vss dac_latch
+xlatch6 vss en pd gp6 gn6 vdda vss dac_latch
+xlatch7 vss en pd gp7 gn7 vdda vss dac_latch
+xlatch8 vss en pd gp8 gn8 vdda vss dac_latch
+xlatch9 vss en pd gp9 gn9 vdda vss dac_latch
+xlatch10 vss en pd gp10 gn10 vdda vss dac_latch
+xlatch11 vss en pd gp11 gn11 vdda vss dac_latch
+xlatch12 vss en pd gp12 gn12 vdda vss dac_latch
+xlatch13 vss en pd gp13 gn13 vdda vss dac_latch
+xlatch14 vss en pd gp14 gn14 vdda vss dac_latch
+xlatch15 vss en pd gp15 gn15 vdda vss dac_latch
+xlatch16 vss en pd gp16 gn16 vdda vss dac_latch
+xlatch17 vss en pd gp17 gn17 vdda vss dac_latch
+xlatch18 vss en pd gp18 gn18 vdda vss dac_latch
+xlatch19 vss en pd gp19 gn19 vdda vss dac_latch
+xlatch20 vss en pd gp20 gn20 vdda vss dac_latch
+xlatch21 vss en pd gp21 gn21 vdda vss dac_latch
+xlatch22 vss en pd gp22 gn22 vdda vss dac_latch
+xlatch23 vss en pd gp23 gn23 vdda vss dac_latch
+xlatch24 vss en pd gp24 gn24 vdda vss dac_latch
+xlatch25 vss en pd gp25 gn25 vdda vss dac_latch
+xlatch26 vss en pd gp26 gn26 vdda vss dac_latch
+xlatch27 vss en pd gp27 gn27 vdda vss dac_latch
+xlatch28 vss en pd gp28 gn28 vdda vss dac_latch
+xlatch29 vss en pd gp29 gn29 vdda vss dac_latch
+xlatch30 vss en pd gp30 gn30 vdda vss dac_latch
+xlatch31 vss en pd gp31 gn31 vdda vss dac_latch
+xlatch32 vss en pd gp32 gn32 vdda vss dac_latch
+
+* wire loads and pads
+cwen en vss 70f
 cwgp gp vss 8f
 cwgn gn vss 8f
 cwcn cn vss 8f

@@ -11,16 +11,16 @@ C {opin.sym} 1800 140 0 0 {name=p3 lab=en}
 C {opin.sym} 1800 -20 0 0 {name=p4 lab=clkd}
 C {iopin.sym} -320 -420 0 1 {name=p5 lab=vdda}
 C {iopin.sym} -320 390 0 1 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pd header cuts the vddd-driven} 130 -350 0 0 0.2 0.2 {}
 T {input in power-down} 130 -336 0 0 0.2 0.2 {}
-T {series pair as wide as} 130 -230 0 0 0.2 0.2 {}
-T {one 1.5u pull-up} 130 -216 0 0 0.2 0.2 {}
-T {balanced against} 40 100 0 0 0.2 0.2 {}
-T {the series pmos} 40 114 0 0 0.2 0.2 {}
+T {wide series pair: clkb rise} 130 -230 0 0 0.2 0.2 {}
+T {starts the en rise} 130 -216 0 0 0.2 0.2 {}
+T {weak side, clkb fall} 40 100 0 0 0.2 0.2 {}
+T {only closes the latch} 40 114 0 0 0.2 0.2 {}
 T {static, holds} 410 30 0 0 0.2 0.2 {}
 T {clkb low} 410 44 0 0 0.2 0.2 {}
 N 20 -320 20 -350 {}
@@ -46,9 +46,9 @@ N -40 -380 -40 -320 {}
 N -40 -320 -20 -320 {}
 N 260 310 260 60 {}
 N 260 60 280 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 3 from the input stage} 910 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos weak, nmos strong:} 910 -230 0 0 0.2 0.2 {}
 N 820 -200 820 -230 {}
 N 820 -230 820 -420 {}
 N 820 60 820 90 {}
@@ -59,10 +59,10 @@ N 740 -200 740 -20 {}
 N 740 -20 740 60 {}
 N 740 -200 780 -200 {}
 N 740 60 780 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives 34 latch feet and the} 1310 -230 0 0 0.2 0.2 {}
-T {en wire, about 300 fF} 1310 -216 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M8 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pmos four times the nmos:} 1310 -230 0 0 0.2 0.2 {}
+T {fast en rise into 34 latch feet} 1310 -216 0 0 0.2 0.2 {}
 N 1220 -200 1220 -230 {}
 N 1220 -230 1220 -420 {}
 N 1220 60 1220 90 {}
@@ -103,10 +103,10 @@ N 1400 -20 1540 -20 {}
 N 1400 -20 1400 140 {}
 N 1400 140 1800 140 {}
 N 1620 -20 1800 -20 {}
-T {en rises 182 ps after clk falls} 1420 150 0 0 0.2 0.2 {layer=13}
-T {and falls 177 ps after it rises} 1420 164 0 0 0.2 0.2 {layer=13}
-T {falls 293 ps after clk falls} 1640 -60 0 0 0.2 0.2 {layer=13}
+T {en rises 106 ps after clk falls} 1420 150 0 0 0.2 0.2 {layer=13}
+T {and falls 253 ps after it rises} 1420 164 0 0 0.2 0.2 {layer=13}
 T {1.20 V} 40 -250 0 0 0.2 0.2 {layer=13}
-T {Every node swings rail to rail, 0 to 1.20 V. tt figures: schematic netlists, whole-core transient op_tt (codes 120 and 135)} -200 440 0 0 0.2 0.2 {}
+T {clki fall, the critical edge} 910 -216 0 0 0.2 0.2 {}
+T {Every node swings rail to rail, 0 to 1.20 V. tt figures: schematic netlists, driver bench with its 34 latches} -200 440 0 0 0.2 0.2 {}
 T {en is high while clk is low, so the latches are transparent then.} -320 480 0 0 0.3 0.3 {}
 T {In power-down en is held low and the latches hold, clkd stays high and the decoder stops.} -320 501 0 0 0.3 0.3 {}

@@ -46,14 +46,14 @@ N -40 -380 -40 -320 {}
 N -40 -320 -20 -320 {}
 N 260 310 260 60 {}
 N 260 60 280 60 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input stack overpowers} 720 30 0 0 0.2 0.2 {}
-T {the weak latch pmos} 720 44 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clocked foot, transparent while en high} 640 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide input stack pulls the} 720 30 0 0 0.2 0.2 {}
+T {falling node down fast} 720 44 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked foot, transparent while en high, narrower than M5 for the en load} 640 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror of M5} 1120 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M8 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror of M6} 1120 150 0 0 0.2 0.2 {}
 N 620 90 620 120 {}
 N 620 120 620 150 {}
@@ -71,10 +71,10 @@ N 1020 60 1100 60 {}
 N 1100 60 1100 390 {}
 N 620 30 620 -110 {}
 N 1020 30 1020 -70 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Wp below Wn: slow rise, fast fall,} 1510 -230 0 0 0.2 0.2 {}
-T {low latch crossing} 1510 -216 0 0 0.2 0.2 {}
+T {Wp equal to Wn: the rise} 1510 -230 0 0 0.2 0.2 {}
+T {still trails the fall} 1510 -216 0 0 0.2 0.2 {}
 T {strong pull-down of the latch pair} 1510 30 0 0 0.2 0.2 {}
 N 1420 -200 1420 -230 {}
 N 1420 -230 1420 -420 {}
@@ -86,7 +86,7 @@ N 1340 -200 1340 -110 {}
 N 1340 -110 1340 60 {}
 N 1340 -200 1380 -200 {}
 N 1340 60 1380 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M9} 1910 -230 0 0 0.2 0.2 {}
 T {same as M10} 1910 30 0 0 0.2 0.2 {}
@@ -100,12 +100,12 @@ N 1740 -200 1740 -70 {}
 N 1740 -70 1740 60 {}
 N 1740 -200 1780 -200 {}
 N 1740 60 1780 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series header, twice the width} 2330 -350 0 0 0.2 0.2 {}
-T {of one fast pull-up} 2330 -336 0 0 0.2 0.2 {}
+T {static pd header, three times} 2330 -350 0 0 0.2 0.2 {}
+T {M14: no load on qb} 2330 -336 0 0 0.2 0.2 {}
 T {strong pull-up: gate rises} 2330 -230 0 0 0.2 0.2 {}
 T {fast on 60 fF} 2330 -216 0 0 0.2 0.2 {}
 T {weak pull-down, four times the} 2240 86 0 0 0.2 0.2 {}
@@ -137,7 +137,7 @@ N 2160 -380 2160 -320 {}
 N 2160 -320 2180 -320 {}
 N 2460 310 2460 60 {}
 N 2460 60 2480 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -205,9 +205,9 @@ N 2520 -20 2640 -20 {}
 N 3120 -20 3240 -20 {}
 T {gn 0 to 1.20 V} 2540 -60 0 0 0.2 0.2 {layer=13}
 T {gp 0 to 1.20 V} 3140 -60 0 0 0.2 0.2 {layer=13}
-T {gp and gn cross at 1.13 V,} 2540 120 0 0 0.2 0.2 {layer=13}
-T {0.50 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
+T {gp and gn cross at 1.15 V,} 2540 120 0 0 0.2 0.2 {layer=13}
+T {0.31 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
 T {(unary cell)} 2540 148 0 0 0.2 0.2 {layer=13}
-T {q, qb and db swing rail to rail, n1 to n3 sit at 1.20 V. tt figures: schematic netlists, whole-core transient op_tt (codes 120 and 135)} -200 440 0 0 0.2 0.2 {}
+T {q, qb and db swing rail to rail, n1 to n3 sit at 1.20 V. tt figures: schematic netlists, driver bench with its 34 latches} -200 440 0 0 0.2 0.2 {}
 T {d high steers the cell current to outn (gn high).} -320 480 0 0 0.3 0.3 {}
 T {Each output stage is a NOR with pd, so both switch gates sit at vss in power-down with no path from vdda.} -320 501 0 0 0.3 0.3 {}

@@ -359,3 +359,94 @@ Attempts on the binary cells' lag
 The remaining cause is the 1-unit cell's common node in the drawn array,
 where coupling to other cn nets (51 fF for 7.8 uA) outweighs everything that
 the slice can pad. Row ``cell_skew`` stays open at 101.7 to 109.7 ps at tt.
+
+Clock to crossing cut to 0.41 ns
+--------------------------------
+
+The clock buffer and the latch were resized against the driver bench. The
+buffer keeps its three stages, so en is still the inverse of clk and pd still
+holds en low and clkd high. Each stage is now skewed towards the edge that
+opens the latches (clkb rising, clki falling, en rising), and the last stage
+is 80 um of pmos instead of 16 um. In the latch, the clocked feet M6 and M8
+went from 1.5 to 3 um, the data devices M5 and M7 from 1.5 to 4 um, the
+latch pmos M9 and M11 from 0.6 to 1 um, and the static pd headers M13 and M17
+from 6 to 18 um. A wider header strengthens the switch gate's pull-up without
+loading the latch node, so the crossing rises and the delay falls together.
+That margin then paid for the faster latch pmos.
+
+The larger feet tripled the gate load on en, so the bench's lumped 230 fF,
+which stood for the other 33 latches and the wire, no longer fitted. The
+driver bench now carries the 33 latches themselves, held as at code 40, and
+70 fF of wire. With the old sizes the two loads agree within 5 ps
+(0.662 ns against 0.667 ns at ss_cold in a scratch run).
+
+The table gives `signoff sim signoff/dac.toml driver --corner X` on the new
+sizes (schematic, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk pin edge to crossing
+     - 0.315 ns
+     - 0.414 ns
+     - 0.250 ns
+   * - Lowest switch-gate crossing
+     - 1.150 V (95.8 %)
+     - 1.105 V (96.9 %)
+     - 1.205 V (95.6 %)
+   * - Common-node dip
+     - 0.013 V
+     - 0.015 V
+     - 0.011 V
+   * - Lowest common node
+     - 0.772 V
+     - 0.640 V
+     - 0.900 V
+   * - Total iterations
+     - 3924
+     - 3867
+     - 3850
+
+The 0.4 ns budget is still missed at ss_cold by 14 ps. In a scratch copy of
+the bench with one more measurement, en rises 136 ps after clk falls at
+ss_cold (247 ps before), and the rest is the latch and the switch gate's rise
+to the crossing. en falls 326 ps after clk rises at ss_cold, well before the
+decoder's data can change.
+
+Scratch runs at ss_cold on the same deck, not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the kept latch
+     - Delay
+     - Crossing
+     - Cause
+   * - Buffer skewed harder (weak sides 0.6, 2 and 6 um), latch pmos 0.8 um,
+       data devices 3 um
+     - 0.415 ns
+     - 98.0 %
+     - en fell 736 ps after clk rose, past the data change at 500 ps
+   * - Clocked feet of 4 um
+     - 0.422 ns
+     - 97.0 %
+     - the larger en load ate the latch's gain
+   * - Latch nmos M10 and M12 of 1.5 um
+     - 0.437 ns
+     - 97.5 %
+     - more load on the latch nodes
+   * - Output pmos M14 and M18 of 8 um, headers of 24 um
+     - 0.438 ns
+     - 99.4 %
+     - more load on the latch nodes, the crossing rose instead
+   * - The same with latch pmos of 1.5 um
+     - 0.431 ns
+     - 98.1 %
+     - the gate's own rise sets the crossing time
+
+Every row ran with a 60 um last buffer stage, on which the kept latch gives
+0.425 ns, so compare them with that figure.
