@@ -450,3 +450,35 @@ Scratch runs at ss_cold on the same deck, not kept:
 
 Every row ran with a 60 um last buffer stage, on which the kept latch gives
 0.425 ns, so compare them with that figure.
+
+Headers of 12 um instead of 18 um gave 0.420 ns and 95.7 % at ss_cold in the
+same scratch deck. They would leak less in power-down, but that was not run.
+With half of the other latches toggling with the slice, each fed by its own
+data buffer, the delay at ss_cold moved by under 1 ps on both the old and the
+new sizes (scratch runs).
+
+The wider devices cost power-down leakage and some clock power. The table
+gives one run of each bench on the new sizes (schematic, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Before
+     - Total iterations
+   * - ``signoff sim signoff/dac.toml power --corner ff_hot``
+     - pd_current 3.83 uA
+     - 2.14 uA
+     - 16459
+   * - ``signoff sim signoff/dac.toml power --corner tt``
+     - active_power 3.02 mW
+     - 2.88 mW
+     - 16691
+   * - ``signoff sim signoff/dac.toml step --corner ss_cold``
+     - settle 1.05 ns
+     - 1.57 ns
+     - 5266
+
+Most of the added leakage is the headers M13 and M17, which are off with their
+full width in power-down. Row pdsplit was not run on these sizes.
