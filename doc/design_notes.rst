@@ -374,13 +374,13 @@ from 6 to 18 um. A wider header strengthens the switch gate's pull-up without
 loading the latch node, so the crossing rises and the delay falls together.
 That margin then paid for the faster latch pmos.
 
-The larger feet tripled the gate load on en, so the bench's lumped 230 fF,
+The larger feet doubled the gate load on en, so the bench's lumped 230 fF,
 which stood for the other 33 latches and the wire, no longer fitted. The
 driver bench now carries the 33 latches themselves, held as at code 40, and
 70 fF of wire. With the old sizes the two loads agree within 5 ps
 (0.662 ns against 0.667 ns at ss_cold in a scratch run).
 
-The table gives `signoff sim signoff/dac.toml driver --corner X` on the new
+The table gives ``signoff sim signoff/dac.toml driver --corner X`` on the new
 sizes (schematic, extracted array).
 
 .. list-table::
@@ -451,11 +451,15 @@ Scratch runs at ss_cold on the same deck, not kept:
 Every row ran with a 60 um last buffer stage, on which the kept latch gives
 0.425 ns, so compare them with that figure.
 
+The planted fault that swaps the output-stage widths still fails row
+``common_node_dip`` on the new sizes. Scratch copies of the driver bench with
+the fault in all 34 latches gave a dip of 0.074 V at tt and 0.084 V at ss_cold.
+
 Headers of 12 um instead of 18 um gave 0.420 ns and 95.7 % at ss_cold in the
 same scratch deck. They would leak less in power-down, but that was not run.
 With half of the other latches toggling with the slice, each fed by its own
-data buffer, the delay at ss_cold moved by under 1 ps on both the old and the
-new sizes (scratch runs).
+data buffer, the delay at ss_cold moved by 2 ps or less on both the old and
+the new sizes (scratch runs).
 
 The wider devices cost power-down leakage and some clock power. The table
 gives one run of each bench on the new sizes (schematic, extracted array).
@@ -475,10 +479,15 @@ gives one run of each bench on the new sizes (schematic, extracted array).
      - active_power 3.02 mW
      - 2.88 mW
      - 16691
+   * - ``signoff sim signoff/dac.toml pdsplit --corner ff_hot``
+     - pd_current_split 3.81 uA
+     - 2.15 uA
+     - 11896
    * - ``signoff sim signoff/dac.toml step --corner ss_cold``
      - settle 1.05 ns
      - 1.57 ns
      - 5266
 
-Most of the added leakage is the headers M13 and M17, which are off with their
-full width in power-down. Row pdsplit was not run on these sizes.
+Of the 890 um of pmos that the change adds, off in power-down, the headers M13
+and M17 of the 34 latches hold 816 um, so they are the likely cause of the
+added leakage. Their share was not measured.
