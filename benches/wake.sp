@@ -19,9 +19,8 @@ vpd pd0 vss pwl(0 {asleep*vdd} {pattern_release} {asleep*vdd} {pattern_release+1
 set num_threads=1
 
 * reference levels from a run that is never powered down, mid-scale read at 47.4 ns
-* Trapezoids at reltol 2e-3 as in the other whole-macro transients. chgtol
-* 1e-13 cut the wake run's iterations by a quarter at tt and moved its wake time
-* by one reading.
+* Trapezoids at reltol 2e-3 as in the other whole-macro transients, with a
+* charge tolerance, because the wake is read at settled instants
 option method=trap reltol=2e-3 chgtol=1e-13
 save v(clk) v(outp) v(outn) v(xdut.xcore.vbn)
 tran 200p $&pattern_stop
@@ -29,9 +28,9 @@ write wake_ref.raw v(clk) v(outp) v(outn) v(xdut.xcore.vbn)
 rusage totiter
 
 * wake from power-down, which starts settled from the operating point
-* The record ends 420 ns after release. A wake that enters the band later than
-* about 240 ns after release, with the tail's 60 ns time constant, still drifts
-* over the last 100 ns and fails, as does one still outside the band at the end.
+* The record ends 570 ns after release, so the wake of about 330 ns at ff_hot has
+* settled before the last 100 ns, over which the drift is judged. A slower wake
+* fails, either outside the band at the end or drifting.
 * reset drops the options given before it, so they are given again.
 alterparam asleep=1
 reset

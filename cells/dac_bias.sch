@@ -32,12 +32,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -250 0 0 {name=M12 l=1u w=16u ng=2 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 3620 150 0 0 {name=M13 l=2u w=0.93u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 150 0 0 {name=M40 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 150 0 0 {name=M41 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -250 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -250 0 0 {name=M42 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -250 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5060 -250 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 220 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -250 0 0 {name=M47 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -250 0 0 {name=M47 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 100 -20 0 0 {name=l1 lab=pdb}
 C {lab_wire.sym} 2920 -180 0 0 {name=l2 lab=pg}
 C {lab_wire.sym} 4320 80 0 0 {name=l3 lab=det}
@@ -66,6 +66,10 @@ N 720 -160 720 -130 {}
 N 340 -70 340 -40 {}
 N 340 -40 720 -40 {}
 N 720 -70 720 -40 {}
+N 280 -100 300 -100 {}
+N 280 -340 280 -100 {}
+N 640 -100 680 -100 {}
+N 640 -320 640 -100 {}
 N 340 -100 360 -100 {}
 N 360 -400 360 -100 {}
 N 720 -100 740 -100 {}
@@ -194,6 +198,8 @@ N 4320 80 4480 80 {}
 N 4480 80 4480 120 {}
 N 4320 -220 4320 -150 {}
 N 4320 -150 4320 80 {}
+N 4240 -250 4280 -250 {}
+N 4240 -250 4240 400 {}
 N 4320 -400 4320 -280 {}
 N 4320 -250 4340 -250 {}
 N 4340 -400 4340 -250 {}
@@ -289,184 +295,6 @@ N 100 -320 640 -320 {}
 N 640 -320 3220 -320 {}
 N 3220 -320 4800 -320 {}
 N 4800 -320 5000 -320 {}
-C {lab_wire.sym} 640 -100 0 0 {name=l101 lab=run}
-C {lab_wire.sym} 280 -100 0 0 {name=l102 lab=runb}
-C {lab_wire.sym} 4240 -250 0 0 {name=l103 lab=pdb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 150 0 0 {name=M70 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6020 90 0 0 {name=l104 lab=det}
-C {lab_wire.sym} 5940 150 0 0 {name=l105 lab=vbn}
-C {lab_wire.sym} 6020 210 0 0 {name=l106 lab=vss}
-C {lab_wire.sym} 6060 150 0 0 {name=l107 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 150 0 0 {name=M71 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6180 90 0 0 {name=l108 lab=det}
-C {lab_wire.sym} 6100 150 0 0 {name=l109 lab=vbn}
-C {lab_wire.sym} 6180 210 0 0 {name=l110 lab=vss}
-C {lab_wire.sym} 6220 150 0 0 {name=l111 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6320 150 0 0 {name=M72 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6340 90 0 0 {name=l112 lab=det}
-C {lab_wire.sym} 6260 150 0 0 {name=l113 lab=vbn}
-C {lab_wire.sym} 6340 210 0 0 {name=l114 lab=vss}
-C {lab_wire.sym} 6380 150 0 0 {name=l115 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6480 150 0 0 {name=M73 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6500 90 0 0 {name=l116 lab=det}
-C {lab_wire.sym} 6420 150 0 0 {name=l117 lab=vbn}
-C {lab_wire.sym} 6500 210 0 0 {name=l118 lab=vss}
-C {lab_wire.sym} 6540 150 0 0 {name=l119 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6640 150 0 0 {name=M74 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6660 90 0 0 {name=l120 lab=det}
-C {lab_wire.sym} 6580 150 0 0 {name=l121 lab=vbn}
-C {lab_wire.sym} 6660 210 0 0 {name=l122 lab=vss}
-C {lab_wire.sym} 6700 150 0 0 {name=l123 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 150 0 0 {name=M75 l=4.4u w=2.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6820 90 0 0 {name=l124 lab=det}
-C {lab_wire.sym} 6740 150 0 0 {name=l125 lab=vbn}
-C {lab_wire.sym} 6820 210 0 0 {name=l126 lab=vss}
-C {lab_wire.sym} 6860 150 0 0 {name=l127 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -250 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 6020 -310 0 0 {name=l128 lab=iref}
-C {lab_wire.sym} 5940 -250 0 0 {name=l129 lab=kick}
-C {lab_wire.sym} 6020 -190 0 0 {name=l130 lab=det}
-C {lab_wire.sym} 6060 -250 0 0 {name=l131 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -250 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 6320 -310 0 0 {name=l132 lab=vdda}
-C {lab_wire.sym} 6240 -250 0 0 {name=l133 lab=kick}
-C {lab_wire.sym} 6320 -190 0 0 {name=l134 lab=boost}
-C {lab_wire.sym} 6360 -250 0 0 {name=l135 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -100 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6320 -160 0 0 {name=l136 lab=boost}
-C {lab_wire.sym} 6240 -100 0 0 {name=l137 lab=kick}
-C {lab_wire.sym} 6320 -40 0 0 {name=l138 lab=vss}
-C {lab_wire.sym} 6360 -100 0 0 {name=l139 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -350 0 0 {name=M52 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 6620 -410 0 0 {name=l140 lab=vdda}
-C {lab_wire.sym} 6540 -350 0 0 {name=l141 lab=pd}
-C {lab_wire.sym} 6620 -290 0 0 {name=l142 lab=nor}
-C {lab_wire.sym} 6660 -350 0 0 {name=l143 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -200 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 6620 -260 0 0 {name=l144 lab=nor}
-C {lab_wire.sym} 6540 -200 0 0 {name=l145 lab=boost}
-C {lab_wire.sym} 6620 -140 0 0 {name=l146 lab=run}
-C {lab_wire.sym} 6660 -200 0 0 {name=l147 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -50 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6620 -110 0 0 {name=l148 lab=run}
-C {lab_wire.sym} 6540 -50 0 0 {name=l149 lab=pd}
-C {lab_wire.sym} 6620 10 0 0 {name=l150 lab=vss}
-C {lab_wire.sym} 6660 -50 0 0 {name=l151 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -50 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 6820 -110 0 0 {name=l152 lab=run}
-C {lab_wire.sym} 6740 -50 0 0 {name=l153 lab=boost}
-C {lab_wire.sym} 6820 10 0 0 {name=l154 lab=vss}
-C {lab_wire.sym} 6860 -50 0 0 {name=l155 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7100 -250 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 7120 -310 0 0 {name=l156 lab=vdda}
-C {lab_wire.sym} 7040 -250 0 0 {name=l157 lab=run}
-C {lab_wire.sym} 7120 -190 0 0 {name=l158 lab=runb}
-C {lab_wire.sym} 7160 -250 0 0 {name=l159 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7100 -100 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 7120 -160 0 0 {name=l160 lab=runb}
-C {lab_wire.sym} 7040 -100 0 0 {name=l161 lab=run}
-C {lab_wire.sym} 7120 -40 0 0 {name=l162 lab=vss}
-C {lab_wire.sym} 7160 -100 0 0 {name=l163 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -250 0 0 {name=M58 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 7420 -310 0 0 {name=l164 lab=vdda}
-C {lab_wire.sym} 7340 -250 0 0 {name=l165 lab=kick}
-C {lab_wire.sym} 7420 -190 0 0 {name=l166 lab=vcas}
-C {lab_wire.sym} 7460 -250 0 0 {name=l167 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7400 150 0 0 {name=M60 l=2u w=0.93u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 7420 90 0 0 {name=l168 lab=nc}
-C {lab_wire.sym} 7340 150 0 0 {name=l169 lab=vcas}
-C {lab_wire.sym} 7420 210 0 0 {name=l170 lab=vss}
-C {lab_wire.sym} 7460 150 0 0 {name=l171 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7400 0 0 0 {name=M61 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 7420 -60 0 0 {name=l172 lab=vcas}
-C {lab_wire.sym} 7340 0 0 0 {name=l173 lab=boost}
-C {lab_wire.sym} 7420 60 0 0 {name=l174 lab=nc}
-C {lab_wire.sym} 7460 0 0 0 {name=l175 lab=vss}
-T {M70 to M75 as M40. With M40 and M41 they are eight unit sources, which} 5990 230 0 0 0.2 0.2 {}
-T {sink iref once vbn reaches its final value, so the boost ends there} 5990 248 0 0 0.2 0.2 {}
-T {M48 steers iref into det during the boost} 6040 -330 0 0 0.2 0.2 {}
-T {and opens in power-down, minimum length} 6040 -310 0 0 0.2 0.2 {}
-T {boost, run and runb: minimum-size logic} 6300 -440 0 0 0.2 0.2 {}
-T {vcas boost, 3 um gives 0.82 to 0.84 V at the} 7440 -330 0 0 0.2 0.2 {}
-T {corners against 0.81 to 0.86 V final, with M60} 7440 -312 0 0 0.2 0.2 {}
-T {M60: seven copies as M13, switched onto vcas} 7440 230 0 0 0.2 0.2 {}
-T {by M61, so that vcas holds its final level} 7440 248 0 0 0.2 0.2 {}
-T {while M58 boosts it} 7440 266 0 0 0.2 0.2 {}
-N 680 -100 640 -100 {}
-N 300 -100 280 -100 {}
-N 4280 -250 4240 -250 {}
-N 6020 120 6020 90 {}
-N 5980 150 5940 150 {}
-N 6020 180 6020 210 {}
-N 6020 150 6060 150 {}
-N 6180 120 6180 90 {}
-N 6140 150 6100 150 {}
-N 6180 180 6180 210 {}
-N 6180 150 6220 150 {}
-N 6340 120 6340 90 {}
-N 6300 150 6260 150 {}
-N 6340 180 6340 210 {}
-N 6340 150 6380 150 {}
-N 6500 120 6500 90 {}
-N 6460 150 6420 150 {}
-N 6500 180 6500 210 {}
-N 6500 150 6540 150 {}
-N 6660 120 6660 90 {}
-N 6620 150 6580 150 {}
-N 6660 180 6660 210 {}
-N 6660 150 6700 150 {}
-N 6820 120 6820 90 {}
-N 6780 150 6740 150 {}
-N 6820 180 6820 210 {}
-N 6820 150 6860 150 {}
-N 6020 -280 6020 -310 {}
-N 5980 -250 5940 -250 {}
-N 6020 -220 6020 -190 {}
-N 6020 -250 6060 -250 {}
-N 6320 -280 6320 -310 {}
-N 6280 -250 6240 -250 {}
-N 6320 -220 6320 -190 {}
-N 6320 -250 6360 -250 {}
-N 6320 -130 6320 -160 {}
-N 6280 -100 6240 -100 {}
-N 6320 -70 6320 -40 {}
-N 6320 -100 6360 -100 {}
-N 6620 -380 6620 -410 {}
-N 6580 -350 6540 -350 {}
-N 6620 -320 6620 -290 {}
-N 6620 -350 6660 -350 {}
-N 6620 -230 6620 -260 {}
-N 6580 -200 6540 -200 {}
-N 6620 -170 6620 -140 {}
-N 6620 -200 6660 -200 {}
-N 6620 -80 6620 -110 {}
-N 6580 -50 6540 -50 {}
-N 6620 -20 6620 10 {}
-N 6620 -50 6660 -50 {}
-N 6820 -80 6820 -110 {}
-N 6780 -50 6740 -50 {}
-N 6820 -20 6820 10 {}
-N 6820 -50 6860 -50 {}
-N 7120 -280 7120 -310 {}
-N 7080 -250 7040 -250 {}
-N 7120 -220 7120 -190 {}
-N 7120 -250 7160 -250 {}
-N 7120 -130 7120 -160 {}
-N 7080 -100 7040 -100 {}
-N 7120 -70 7120 -40 {}
-N 7120 -100 7160 -100 {}
-N 7420 -280 7420 -310 {}
-N 7380 -250 7340 -250 {}
-N 7420 -220 7420 -190 {}
-N 7420 -250 7460 -250 {}
-N 7420 120 7420 90 {}
-N 7380 150 7340 150 {}
-N 7420 180 7420 210 {}
-N 7420 150 7460 150 {}
-N 7420 -30 7420 -60 {}
-N 7380 0 7340 0 {}
-N 7420 30 7420 60 {}
-N 7420 0 7460 0 {}
 T {pd inverter,} 90 -290 0 0 0.2 0.2 {}
 T {minimum length} 90 -272 0 0 0.2 0.2 {}
 T {pd inverter,} 90 110 0 0 0.2 0.2 {}
@@ -474,9 +302,9 @@ T {minimum length} 90 128 0 0 0.2 0.2 {}
 T {iref switch, 6 um for a 0.08 V} 790 -140 0 0 0.2 0.2 {}
 T {drop at ss_cold, L 0.3 um cuts} 790 -122 0 0 0.2 0.2 {}
 T {its off leakage at ff_hot} 790 -104 0 0 0.2 0.2 {}
-T {iref switch, carries iref once} 410 -140 0 0 0.2 0.2 {}
-T {the boost ends, while the pin} 410 -122 0 0 0.2 0.2 {}
-T {still sits high} 410 -104 0 0 0.2 0.2 {}
+T {iref switch, carries iref} 410 -140 0 0 0.2 0.2 {}
+T {while the pin still sits} 410 -122 0 0 0.2 0.2 {}
+T {high at wake} 410 -104 0 0 0.2 0.2 {}
 T {vbn pull-down, empties} 1190 110 0 0 0.2 0.2 {}
 T {the line in a few ns} 1190 128 0 0 0.2 0.2 {}
 T {vcas pull-down} 4070 110 0 0 0.2 0.2 {}
@@ -510,15 +338,18 @@ T {A longer diode matches better but rises} 3710 164 0 0 0.2 0.2 {}
 T {more from -40 to 85 C. With M10, L 2 um} 3710 182 0 0 0.2 0.2 {}
 T {keeps that rise to 66 mV, which the} 3710 200 0 0 0.2 0.2 {}
 T {source's margin at ss_cold still allows} 3710 218 0 0 0.2 0.2 {}
-T {M40, M41: wake detector, unit sources} 4540 110 0 0 0.2 0.2 {}
-T {fed by iref through M48 during the boost} 4540 128 0 0 0.2 0.2 {}
-T {presets det high in power-down,} 4390 -290 0 0 0.2 0.2 {}
-T {so that the boost starts at the release} 4390 -272 0 0 0.2 0.2 {}
+T {M40, M41: wake detector, two unit sources,} 4540 110 0 0 0.2 0.2 {}
+T {so det falls once vbn passes 60 to 80 %} 4540 128 0 0 0.2 0.2 {}
+T {of its final value} 4540 146 0 0 0.2 0.2 {}
+T {detector load, 3 to 5.5 uA, at most a} 4390 -290 0 0 0.2 0.2 {}
+T {third of the final current of M40 and} 4390 -272 0 0 0.2 0.2 {}
+T {M41, so the boost always ends} 4390 -254 0 0 0.2 0.2 {}
 T {M43 to M46: NAND of det and pdb, minimum size} 5000 60 0 0 0.2 0.2 {}
-T {wake boost into vbn until det falls.} 5390 -290 0 0 0.2 0.2 {}
-T {3 um ends the boost 6 mV short to 12 mV} 5390 -272 0 0 0.2 0.2 {}
-T {high over the corners, 4 um overshoots} 5390 -254 0 0 0.2 0.2 {}
-T {20 mV at ff_hot} 5390 -236 0 0 0.2 0.2 {}
+T {wake boost, a few hundred uA into} 5390 -290 0 0 0.2 0.2 {}
+T {vbn until det falls. iref must flow} 5390 -272 0 0 0.2 0.2 {}
+T {whenever pd is low, otherwise vbn} 5390 -254 0 0 0.2 0.2 {}
+T {decays below the trip and the} 5390 -236 0 0 0.2 0.2 {}
+T {boost fires again} 5390 -218 0 0 0.2 0.2 {}
 T {502.9 mV} 5480 -54 0 0 0.2 0.2 {layer=13}
 T {762.3 mV} 5480 4 0 0 0.2 0.2 {layer=13}
 T {62.60 uA from the iref pin} -180 -178 0 0 0.2 0.2 {layer=13}
@@ -526,4 +357,5 @@ T {7.82 uA in each diode} 1540 290 0 0 0.2 0.2 {layer=13}
 T {pg 672.4 mV, 11.03 uA} 2940 -140 0 0 0.2 0.2 {layer=13}
 T {21.86 uA} 3680 30 0 0 0.2 0.2 {layer=13}
 T {vcas branch and vcas at tt: driver bench with the extracted array, scratch operating point} 2900 330 0 0 0.2 0.2 {layer=13}
+T {3.58 uA, det 32 mV} 4360 -150 0 0 0.2 0.2 {layer=13}
 T {tt operating point at code 128 from the noise bench (signoff sim signoff/dac.toml noise --corner tt), schematic leaves and extracted array} -200 440 0 0 0.2 0.2 {}

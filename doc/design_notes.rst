@@ -241,12 +241,12 @@ only after the boost, and its rise pushed vbn 34 mV high, which decayed with
 the 52 ns time constant. The wake bench on the trial netlist gave 312 ns at tt
 instead of 212 ns, so the change was not kept. A next attempt should bring vcas
 up during the boost, so that its coupling into vbn lands before the detector
-decides. The next note describes the boost that was kept.
+decides. The next note describes a boost that did so, and was not kept.
 
-Boost ended on the reference current
-------------------------------------
+Boost ended on the reference current, not kept
+-----------------------------------------------
 
-The bias now ends its boost on iref itself and brings vcas up during the
+This bias ended its boost on iref itself and brought vcas up during the
 boost. From the release until the boost ends, M48 steers iref into det, which
 the eight unit sources M40, M41 and M70 to M75 pull down. det falls once they
 sink iref, which is when vbn reaches its final value, and the boost then ends
@@ -307,6 +307,25 @@ The boost strength sets the end error. In the scratch deck M47 of 2 um ended
 the boost 9 mV short at tt and 4 um ended it 20 mV high at ff_hot, where the
 outputs then settled after 236 ns. 3 um sits between them at every corner.
 
+The first clean-clone CI run with this bias (and the faster driver of a later
+note) failed. The whole-core sweep of row ``static_methods`` aborted at tt
+sample 2 and ff_hot sample 1, where gmin stepping, source stepping and the
+transient operating point all failed at a code step, and the operating points
+of the cell and fit decks at ff_hot fell back to source stepping, so that the
+static bench took 86,936 iterations instead of about 30,000 and the sfdr fits
+about 6,800 each instead of 2,500. Scratch runs of the decks of that CI run,
+with one block swapped back, traced it to this bias. With the former bias the
+cell sweep of ff_hot sample 1 took 594 iterations instead of 5,199, and the
+whole-core sweep of the same sample ran through without a gmin failure in
+6,771. The cause is the detector loop. After the boost, det is pulled up only
+through M48, whose gate follows det through the NAND, so the loop gains
+positively through M48 and negatively through M47 and vbn, and a DC solver
+that steps gmin or the sources meets a fold there. A transient never stays in
+those states, but every DC bench of the project does. The former boost is
+back, and ``wake_fast`` misses at ff_hot again. A next attempt should give det
+a pull-up of its own outside the boost, so that its DC state is set by the
+detector alone.
+
 Cost of the wake bench
 ----------------------
 
@@ -316,9 +335,10 @@ rerun the circuit powered down, also drops the options given before it, so the
 wake run integrated by Gear at reltol 1e-3 and not by trapezoids at 2e-3 as
 the comment said. A small test deck confirmed that an option given before
 ``reset`` has no effect after it. The bench now gives its options again after
-``reset``, adds ``chgtol=1e-13``, ends the record 420 ns after release instead
-of 570 ns, and prints the iterations of its reference run as well, which
-``reset`` had left out of the count.
+``reset``, adds ``chgtol=1e-13``, and prints the iterations of its reference
+run as well, which ``reset`` had left out of the count. The record was cut to
+420 ns after release for the boost above, and is back at 570 ns with the
+former boost, whose wake at ff_hot takes about 330 ns.
 
 Each change was run at tt on the new bias, the first row with ``signoff sim
 signoff/dac.toml wake --corner tt`` on the bench as it was, the next two by
@@ -365,6 +385,15 @@ cells settle more slowly, and the rising clk edge 2.5 ns after the update moved
 their currents by another 1.2 %. The same edge moves the currents of the
 correct cells by up to 0.6 %. The fit now counts a share within 2 % of its step
 as settled, and every record of that run, faulted and correct, then fits.
+
+The first CI run with the faster driver refused one faulted record again, at
+ff_hot sample 5, for cell 30 onto outp. Its share sat within 0.5 % of the
+step over the last 0.3 ns except one point 2.2 % low, where the trapezoidal
+integration rang from point to point. The fit now judges that span by its
+time-weighted mean, within 2 % of the step, and bounds each point at 5 %, so
+that ringing is averaged while a current still moving or ringing widely
+fails. Every record that met the former test meets this one, with the same
+fitted instants.
 
 Output pole measured on free outputs
 ------------------------------------

@@ -240,12 +240,10 @@ that covers it. A finding whose cover is still missing is listed in
      - The wake boost ends 119 to 171 mV short of the final vbn, and the tail
        needs about 5.5 time constants, so the stretch row misses at ff_hot.
      - Minor
-     - During the boost iref is steered into a detector of eight unit
-       sources, so the boost ends when vbn carries the reference's own
-       current, and a clamp of seven vcas diodes holds vcas near its final
-       level from the release, so that its rise no longer pushes vbn. The
-       tail starts within about 12 mV, and the wake record is 420 ns after
-       the release.
+     - A boost that ended on iref through a detector of eight unit sources,
+       with vcas clamped near its final level, met 300 ns at every corner but
+       made the DC benches fail to converge, so it was not kept
+       (``doc/design_notes.rst``). The stretch row stays missed at ff_hot.
      - Row ``wake_fast`` at every corner and the figure ``wake.vbn_boost_mv``.
    * - R17
      - Bench timing was written in the pattern generator, in the decks and in

@@ -22,11 +22,13 @@ REFERENCE_DROP = 0.05
 
 # Switching windows around each falling clk edge
 # The rising clk edge half a period after the update moves the cell currents by
-# up to about 1 %, so a share within 2 % of its step counts as settled.
+# up to about 1 %, so a share within 2 % of its step, on the mean over the last
+# 0.3 ns, counts as settled, with no point of it more than 5 % away.
 BEFORE = 0.3e-9
 AFTER = 3.0e-9
 SETTLED_SPAN = 0.3e-9
 SETTLED_SHARE = 0.02
+SETTLED_POINT = 0.05
 STEP_AGREEMENT = 0.1
 
 # A single pole must hold from 20 MHz to 1 GHz
@@ -140,8 +142,12 @@ def transition(time, current, edge, expected, name):
         raise FitError(f"{name}: the current steps by {step * 1e6:.3f} uA, expected "
                        f"{expected * 1e6:.3f} uA")
     share = (i - i[0]) / step
-    tail = t >= stop - SETTLED_SPAN
-    if np.max(np.abs(share[tail] - 1)) > SETTLED_SHARE:
+
+    # Judge the tail by its mean, because trapezoidal integration rings from point
+    # to point on a switch current, and bound each point more loosely
+    tail_t, tail_share = measure.window(t, share, stop - SETTLED_SPAN, stop)
+    tail_mean = np.sum((tail_share[1:] + tail_share[:-1]) / 2 * np.diff(tail_t)) / SETTLED_SPAN
+    if abs(tail_mean - 1) > SETTLED_SHARE or np.max(np.abs(tail_share - 1)) > SETTLED_POINT:
         raise FitError(f"{name}: the current has not settled {AFTER * 1e9:.1f} ns after the edge")
 
     # Step with the same charge, and the width of the last rise from 10 to 90 %

@@ -251,3 +251,35 @@ def test_instant_difference_picks_the_worst_cell_in_both_orders(order):
     difference, cell = fit.instant_difference(base, other)
     assert difference == pytest.approx(7e-12)
     assert cell == second
+
+
+# Settling judged on the tail's mean
+
+def one_transition(tail):
+    """A 100 ps step 0.6 ns after an edge at 3 ns, the given share over the last 0.3 ns, and the
+    step's own level where the window ends 3 ns after the edge"""
+    time = np.round(np.arange(0, 6.5e-9, 20e-12), 15)
+    share = ramp(time, 3.6e-9, 100e-12)
+    late = (time >= 5.7e-9) & (time < 6.0e-9)
+    share[late] = tail(time[late])
+    return time, UNIT * 8 * share
+
+
+def test_point_to_point_ringing_in_the_tail_counts_as_settled():
+    # Alternate 2.2 % above and below the step, as trapezoidal integration rings
+    time, current = one_transition(lambda t: 1 + 0.022 * (-1) ** np.arange(t.size))
+    delay, _ = fit.transition(time, current, 3e-9, UNIT * 8, "ringing")
+    assert delay == pytest.approx(0.6e-9, abs=10e-12)
+
+
+def test_ringing_past_the_point_bound_fails():
+    time, current = one_transition(lambda t: 1 + 0.06 * (-1) ** np.arange(t.size))
+    with pytest.raises(FitError, match="not settled"):
+        fit.transition(time, current, 3e-9, UNIT * 8, "ringing")
+
+
+@pytest.mark.parametrize("start", [0.94, 1.06])
+def test_tail_still_moving_fails(start):
+    time, current = one_transition(lambda t: start + (1 - start) * (t - 5.7e-9) / 0.3e-9)
+    with pytest.raises(FitError, match="not settled"):
+        fit.transition(time, current, 3e-9, UNIT * 8, "moving")
