@@ -166,7 +166,10 @@ corner and mismatch sample, from ``benches/model_fit.sp``: two DC sweeps give
 each cell's current and slope and each load's resistance, a transient that
 switches all 34 cells with kit buffers as their drivers gives each cell's
 instants and widths, and an AC run of each held output gives its capacitance
-with every cell on it and with none.
+with every cell on it and with none. The model keeps the instants of that run.
+On the first mismatch sample of each corner, a second transient switches the
+odd and the even cells on separate edges, and the largest difference of any
+cell's instant between the two runs is printed as ``sfdr.oddeven_ps``.
 
 The spectrum is taken from the period means, so that switching skew and
 glitches reach it. The tone is 919 cycles in 4096 periods at -1 dBFS
