@@ -69,7 +69,7 @@ Pins
      - 62.75 uA reference current sunk by the macro, opened in power-down
    * - outp, outn
      - output
-     - 1.03 to 1.26 V
+     - 1.03 to 1.26 V settled, up to 1.38 V during a full-scale step
      - Current outputs with their on-chip loads
 
 Using the macro
@@ -118,10 +118,12 @@ run.
 .. include:: datasheet/electrical.rst
 
 Every row holds except the spread of the switching instants, which the
-binary cells set. They switch about 120 ps after the unary cells, because their
-common nodes in the drawn array carry twice the unary capacitance per unit of
-current. The SFDR still holds with more than 12 dB of margin. The wake-up
-stretch goal of 300 ns is met at tt and ss_cold and missed at ff_hot.
+binary cells set. The 1-unit cell switches about 100 ps after the unary cells,
+because its common node couples 51 fF to the unary common nodes in the drawn
+array for 7.8 uA of current. The SFDR still holds with more than 9 dB of
+margin. The wake-up stretch goal of 300 ns is met at tt and ss_cold and missed
+at ff_hot. The output kick above vdda during a full-scale step takes the
+outputs up to 1.38 V at ff_hot, which the pin table gives.
 
 Noise
 -----

@@ -41,7 +41,7 @@ reaches the switches at the falling edge one cycle later (latency 1.5 cycles).
 | rst_n | input | vddd | Asynchronous decoder reset, active low, sets code 128 |
 | pd | input | vdda | Power-down, active high |
 | iref | input | analog | 62.75 uA reference current sunk by the macro, opened in power-down |
-| outp, outn | output | 1.03 to 1.26 V | Current outputs with their on-chip loads |
+| outp, outn | output | 1.03 to 1.26 V settled, up to 1.38 V during a full-scale step | Current outputs with their on-chip loads |
 
 ## Results
 
@@ -60,33 +60,45 @@ the noise estimate and the curves.
 |---|---|---|---|---|---|---|
 | INL, worst of 20 samples | 1.0 LSB | 0.22 LSB | 0.27 LSB | 0.19 LSB | static | schematic, extracted array |
 | DNL, worst of 20 samples | 0.5 LSB | 0.12 LSB | 0.15 LSB | 0.10 LSB | static | schematic, extracted array |
-| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.61 ns | 1.88 ns | 1.45 ns | step | schematic, extracted array |
-| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 212 ns | 237 ns | 327 ns | wake | schematic, extracted array |
-| Wake-up, stretch | 300 ns | 212 ns | 237 ns | 327 ns, missed | wake | schematic, extracted array |
-| Power-down current, vdda and iref pins | 5 uA | | | 2.14 uA | power | schematic, extracted array |
-| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.15 uA | pdsplit | schematic, extracted array |
-| Active power, 200 MS/s sine | 6 mW | 2.88 mW | | | power | schematic, extracted array |
-| Function, worst settled error | 0.5 LSB | 0.014 LSB | 0.014 LSB | 0.013 LSB | function | schematic, extracted array |
-| SFDR, worst of 5 samples | 50 dBc | 66.2 dBc | 62.8 dBc | 67.4 dBc | sfdr | model fitted to schematic, extracted array |
-| SFDR, stretch | 56 dBc | 66.2 dBc | 62.8 dBc | 67.4 dBc | sfdr | model fitted to schematic, extracted array |
-| Model against transistors, worst of 3 samples | 0.25 LSB | 0.0023 LSB | 0.0018 LSB | 0.0025 LSB | agree | model and schematic, extracted array |
-| Common-node dip of a toggling unary cell | 0.07 V | 0.016 V | 0.015 V | 0.015 V | driver | schematic, extracted array |
-| Lowest common node of a toggling unary cell | 0.57 V | 0.770 V | 0.640 V | 0.897 V | driver | schematic, extracted array |
-| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.0001 LSB | 0.0001 LSB | 0.0001 LSB | static_check | schematic, extracted array |
-| Spread of the cells' switching instants, 5 samples | 10 ps | 127 ps, missed | 124 ps, missed | 127 ps, missed | sfdr | model fitted to schematic, extracted array |
+| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.20 ns | 1.20 ns | 1.19 ns | step | schematic, extracted array |
+| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 197 ns | 242 ns | 347 ns | wake | schematic, extracted array |
+| Wake-up, stretch | 300 ns | 197 ns | 242 ns | 347 ns, missed | wake | schematic, extracted array |
+| Power-down current, vdda and iref pins | 5 uA | | | 4.14 uA | power | schematic, extracted array |
+| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 4.13 uA | pdsplit | schematic, extracted array |
+| Active power, 200 MS/s sine | 6 mW | 3.02 mW | | | power | schematic, extracted array |
+| Function, worst settled error | 0.5 LSB | 0.017 LSB | 0.020 LSB | 0.016 LSB | function | schematic, extracted array |
+| SFDR, worst of 5 samples | 50 dBc | 62.0 dBc | 59.2 dBc | 63.2 dBc | sfdr | model fitted to schematic, extracted array |
+| SFDR, stretch | 56 dBc | 62.0 dBc | 59.2 dBc | 63.2 dBc | sfdr | model fitted to schematic, extracted array |
+| Model against transistors, worst of 3 samples | 0.25 LSB | 0.0031 LSB | 0.0056 LSB | 0.0044 LSB | agree | model and schematic, extracted array |
+| Common-node dip of a toggling unary cell | 0.07 V | 0.013 V | 0.014 V | 0.011 V | driver | schematic, extracted array |
+| Lowest common node of a toggling unary cell | 0.57 V | 0.773 V | 0.641 V | 0.901 V | driver | schematic, extracted array |
+| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.00002 LSB | 0.0000003 LSB | 0.00002 LSB | static_check | schematic, extracted array |
+| Spread of the cells' switching instants, 5 samples | 10 ps | 111 ps, missed | 104 ps, missed | 117 ps, missed | sfdr | model fitted to schematic, extracted array |
 | Array INL alone, worst of 20 samples | 1.0 LSB | 0.20 LSB | 0.24 LSB | 0.17 LSB | array | extracted array |
 | Decoder bench failures | 0 | 0 | | | logic | RTL |
 | Decoder flow violations | 0 | 0 | | | flow | routed netlist |
 | Decoder setup and hold slack, slow and fast Liberty | 0 ns | 0.899 ns, 0.123 ns | | | flow | routed netlist |
 
 The array configuration also passed the kit's DRC deck with no error and LVS
-with 510 devices matched after the shorted dummies are dropped. All three
-planted faults of the macro and the layout fault of the array were caught.
+with its circuits matched. All three planted faults of the macro and the layout
+fault of the array were caught.
 
 The row `cell_skew` is the project's own, from the 10 ps skew budget. The
-binary cells switch about 120 ps after the unary cells, because their common
-nodes in the drawn array carry twice the unary capacitance per unit of current
-(`doc/design_notes.rst`). It stands in `signoff/pending`.
+1-unit cell switches about 100 ps after the unary cells, because its common
+node couples 51 fF to the unary common nodes in the drawn array for 7.8 uA of
+current. Three attempts to pad the common nodes and to give the binary cells
+gate loads that behave as a real switch are recorded in `doc/design_notes.rst`
+and were not kept. The row stands in `signoff/pending`.
+
+This version carries a wider cascode (2.75 um) with vcas re-centred for slow
+process at 85 C, output-stage pull-downs of four times the area, and a clock
+buffer and latch sized for a clk-to-crossing delay of 0.41 ns at ss_cold
+(0.67 ns before). The faster driver raised the power-down current at ff_hot
+from 2.14 to 4.14 uA, the active power from 2.88 to 3.02 mW and the step's kick
+above vdda from 101 to 119 mV at ff_hot, and the worst SFDR fell by about
+3.6 dB at ss_cold, with 3.2 dB left over the stretch row. A wake boost that ended on
+the reference current met the 300 ns stretch row at every corner, but made the
+DC benches fail to converge, so it was not kept (`doc/design_notes.rst`).
 
 The static rows come from the cell currents. A command bench holds every latch
 in one state, sweeps one source on both outputs, reads each cell's and each
@@ -96,10 +108,11 @@ with the whole-core 256-code sweep of the same seed over 40 codes. The whole
 core's own sweep is `make static`, which was run outside CI on 3 of its 20
 samples at each corner (`signoff sim benches/static_core.toml static_core
 --corner tt,ss_cold,ff_hot --samples 3`), at a sample cost of 4 to 25 minutes,
-before the binary switch pairs got their present dummies. The other 17 samples
-at each corner were not run.
+on an earlier version, before the binary switch pairs got their present
+dummies and before the present cascode, driver and bias. The other 17 samples
+at each corner were not run, and this version's whole-core sweep was not run.
 
-| Whole-core sweep, 3 samples | tt | ss_cold | ff_hot |
+| Whole-core sweep, 3 samples, earlier version | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | INL, worst sample | 0.22 LSB | 0.27 LSB | 0.19 LSB |
 | DNL, worst sample | 0.10 LSB | 0.11 LSB | 0.08 LSB |
@@ -108,51 +121,64 @@ These figures, from the same clean-clone run, gate nothing:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Differential span | 195.5 mV | 206.9 mV | 182.4 mV | step |
-| Output kick above vdda during the full-scale step | 90 mV | 80 mV | 101 mV | step |
-| Lowest switch-gate crossing | 1.16 V | 1.11 V | 1.21 V | driver |
-| clk pin edge to switch-gate crossing | 0.50 ns | 0.68 ns | 0.39 ns | driver |
-| Active power at ff_hot | | | 3.12 mW | power |
+| Differential span | 195.2 mV | 206.4 mV | 182.2 mV | step |
+| Output kick above vdda during the full-scale step | 109 mV | 97 mV | 119 mV | step |
+| Lowest switch-gate crossing | 1.15 V | 1.11 V | 1.20 V | driver |
+| clk pin edge to switch-gate crossing | 0.32 ns | 0.41 ns | 0.25 ns | driver |
+| Active power at ff_hot | | | 3.28 mW | power |
+| vbn at the end of the wake boost, from its final value | -148 mV | -119 mV | -170 mV | wake |
 | SFDR of the settled samples, worst of 5 | 63.5 dBc | 61.6 dBc | 65.1 dBc | sfdr |
-| Spread of the unary cells' switching instants, worst of 5 | 9.2 ps | 12.3 ps | 7.1 ps | sfdr |
-| Model against transistors, period means, worst of 3 | 0.071 LSB | 0.095 LSB | 0.052 LSB | agree |
+| Spread of the unary cells' switching instants, worst of 5 | 4.9 ps | 5.9 ps | 4.8 ps | sfdr |
+| Largest instant difference, odd and even cells apart against all together, sample 1 | 58 ps | 75 ps | 49 ps | sfdr |
+| Model against transistors, period means, worst of 3 | 0.041 LSB | 0.038 LSB | 0.038 LSB | agree |
+
+The largest odd and even difference lies at the 2-unit cell at every corner.
 
 The crossings of the ranges (slow process at 85 C, fast process at low supply
 or -40 C, passives against transistors, vdda and vddd apart) were run outside
 CI on the schematics, and every binding row held there (`doc/crossings.rst`).
-Those runs were made before the model, the present binary dummies and the
-trapezoidal integration of the transient benches.
+Those runs were made before the model and the trapezoidal integration of the
+transient benches. Crossing 1 (slow process, 85 C, 1.14 V) was run again with
+the present unit and bias, before the faster driver: 20 samples gave 0.18 LSB
+of INL and 0.10 LSB of DNL, and source and cascode keep about 0.10 V above
+V_dsat with 3 sigma of vcas counted.
 
 ## CI time
 
-The clean-clone run of `.ci/run` took 22 minutes of wall time on 8 cores. Its
-198 ngspice runs printed 125.7 minutes of elapsed time in all, which bounds
-their CPU time, and every process of the run, the decoder flow and the model's
-Icarus runs included, took 132 core-minutes of CPU (`times`). The array
-configuration ran beside the macro's, so its runs' elapsed times include the
-shared start. The ngspice time of each bench, summed over its runs at every
-corner, was as follows.
+The clean-clone run of `.ci/run` took 27 minutes of wall time on 8 cores. Its
+204 ngspice runs made 616,469 Newton iterations in all, 66,469 over the
+budget of 550,000, and printed 144.2 minutes of elapsed time, 14.0 ms an
+iteration on the mean. Every process of the run, the decoder flow and the
+model's Icarus runs included, took 150 core-minutes of CPU (`times`). The array
+configuration ran beside the macro's, so the elapsed times of both include the
+shared start. Each bench's runs at every corner add up as follows.
 
-| Bench | ngspice runs | ngspice time |
-|---|---|---|
-| static (cell currents) | 60 | 9.0 min |
-| static_check (2 samples a corner, cells and whole core) | 12 | 6.0 min |
-| array | 60 | 3.7 min |
-| step | 3 | 2.7 min |
-| wake | 3 | 29.3 min |
-| power | 2 | 5.9 min |
-| pdsplit | 1 | 1.8 min |
-| function | 3 | 9.1 min |
-| driver | 3 | 0.8 min |
-| sfdr (fits; the Icarus tone is not in this sum) | 15 | 6.3 min |
-| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 44.2 min |
-| driver fault (latch ratio swapped) | 3 | 0.8 min |
-| model fault (unary column swapped) | 15 | 6.4 min |
+| Bench | ngspice runs | Newton iterations | ngspice time |
+|---|---|---|---|
+| static (cell currents) | 60 | 31,768 | 11.4 min |
+| static_check (2 samples a corner, cells and whole core) | 12 | 60,731 | 11.9 min |
+| array | 60 | 9,383 | 5.1 min |
+| step | 3 | 15,806 | 3.5 min |
+| wake | 3 | 79,692 | 18.0 min |
+| power | 2 | 33,083 | 6.5 min |
+| pdsplit | 1 | 11,901 | 2.6 min |
+| function | 3 | 50,879 | 10.2 min |
+| driver | 3 | 11,732 | 2.3 min |
+| sfdr (15 fits and 3 odd and even runs; the Icarus tone is not in this sum) | 18 | 51,591 | 10.6 min |
+| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 195,665 | 48.5 min |
+| driver fault (latch ratio swapped) | 3 | 11,689 | 2.2 min |
+| model fault (unary column swapped) | 18 | 52,549 | 11.6 min |
 
-The wake run is the longest single run, about 10 minutes at ff_hot, so it sets
-the wall time on 8 cores. On 2 cores the same CPU time would take about 70
-minutes, an estimate that no 2-core run has checked. Each sfdr run also plays
-4112 words in Icarus in about 10 s.
+The budget is missed by the whole-core sweeps of `static_check` (60,731
+against 39,000), whose latch flips cost more with the larger latch devices, by
+the wake, whose record is back at 570 ns after release with the present boost
+(79,692 against 70,000), and by the agreement ramp (195,665 against 180,000).
+The agreement, function and power decks now run at looser tolerances, and the
+wake deck restates its options after `reset`, which had silently dropped them
+(`doc/design_notes.rst`). The longest single runs are the three wake runs, 351
+to 372 s each. At 14 ms an iteration the simulations need about 144
+core-minutes, about 72 minutes on 2 cores, an estimate that no 2-core run has
+checked. Each sfdr run also plays 4112 words in Icarus in about 10 s.
 
 ## Model, SFDR and agreement
 
