@@ -118,29 +118,28 @@ def test_short_parameter_file_fails(tmp_path, program):
         model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
 
 
-def test_garbled_parameter_fails(tmp_path, program):
+def repeat_line(lines, start):
+    """The line after the first that begins with start becomes a copy of it"""
+    number = next(number for number, line in enumerate(lines) if line.startswith(start))
+    lines[number + 1] = lines[number]
+
+
+def move_index(lines, start):
+    """The side index 1 of the line that begins with start becomes 2"""
+    number = next(number for number, line in enumerate(lines) if line.startswith(start))
+    lines[number] = lines[number].replace(start, start.replace(" 1 ", " 2 "))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines.__setitem__(3, lines[3].replace("r_load", "r_lode")), "unknown parameter"),
+    (lambda lines: repeat_line(lines, "i_cell 5 "), "i_cell 5 given twice"),
+    (lambda lines: move_index(lines, "r_load 1 "), "index 2 of r_load out of range"),
+])
+def test_garbled_parameter_file_fails(tmp_path, program, garble, message):
     lines = parameters().lines()
-    lines[3] = lines[3].replace("r_load", "r_lode")
+    garble(lines)
     (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
-    with pytest.raises(ModelError, match="unknown parameter"):
-        model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
-
-
-def test_repeated_index_with_one_missing_fails(tmp_path, program):
-    lines = parameters().lines()
-    repeated = next(number for number, line in enumerate(lines) if line.startswith("i_cell 5 "))
-    lines[repeated + 1] = lines[repeated]
-    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
-    with pytest.raises(ModelError, match="i_cell 5 given twice"):
-        model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
-
-
-def test_side_index_out_of_range_fails(tmp_path, program):
-    lines = parameters().lines()
-    number = next(number for number, line in enumerate(lines) if line.startswith("r_load 1 "))
-    lines[number] = lines[number].replace("r_load 1 ", "r_load 2 ")
-    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
-    with pytest.raises(ModelError, match="index 2 of r_load out of range"):
+    with pytest.raises(ModelError, match=message):
         model.play(tmp_path, program, tmp_path / "model.params", [0, 1], "words")
 
 
