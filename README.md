@@ -139,9 +139,11 @@ or -40 C, passives against transistors, vdda and vddd apart) were run outside
 CI on the schematics, and every binding row held there (`doc/crossings.rst`).
 Those runs were made before the model and the trapezoidal integration of the
 transient benches. Crossing 1 (slow process, 85 C, 1.14 V) was run again with
-the present unit and bias, before the faster driver: 20 samples gave 0.18 LSB
-of INL and 0.10 LSB of DNL, and source and cascode keep about 0.10 V above
-V_dsat with 3 sigma of vcas counted.
+the present unit and bias, before the faster driver, outside CI
+(`signoff sim benches/crossings.toml static --corner ss_hot --samples 20` and
+the driver bench there, schematic leaves with the extracted array): 20 samples
+gave 0.18 LSB of INL and 0.10 LSB of DNL, and source and cascode keep about
+0.10 V above V_dsat with 3 sigma of vcas counted (`doc/crossings.rst`).
 
 ## CI time
 
