@@ -9,7 +9,7 @@ ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 ITERATIONS = re.compile(r"(?m)^Total iterations = ([0-9]+)\s*$")
 
 # Iterations hold between machines, seconds do not
-BUDGET_ITERATIONS = 550_000
+BUDGET_ITERATIONS = 500_000
 
 
 class CpuTimeError(Exception):
