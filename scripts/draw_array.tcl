@@ -101,7 +101,7 @@ draw_unit dac_array_dummy 1
 
 # Place cells as four-fold mirror quads of the lower-left quadrant
 # Each unary cell takes a near and a far quad, so that the quadratic error of
-# every cell stays close to the mean; the centre quad holds the binary cells.
+# every cell stays close to the mean.
 set half_columns [expr {$columns / 2}]
 set half_rows [expr {$rows / 2}]
 set centre_x [expr {($columns - 1) / 2.0}]
@@ -183,6 +183,16 @@ set low_j [expr {$half_rows - 1}]
 set grid([list $low_i $low_j]) 32
 set grid([list $half_columns $half_rows]) 32
 set grid([list $half_columns $low_j]) 33
+
+# Move c33 and c32 to the bottom row's left end, beside their taps
+# The unary units there take the centre positions, which costs about 0.03 LSB
+# of INL under a 1 % gradient but keeps the binary tracks and buses short.
+set moves [list {0 0} [list $half_columns $low_j] {1 0} [list $low_i $low_j] {2 0} [list $half_columns $half_rows]]
+foreach {edge centre} $moves {
+    set unit $grid($edge)
+    set grid($edge) $grid($centre)
+    set grid($centre) $unit
+}
 if {[array size grid] != 255} {
     error "placement fills [array size grid] positions, expected 255"
 }
@@ -221,6 +231,7 @@ for {set c 0} {$c < $total_columns} {incr c} {
         rect v2 $track_x $stub_low [expr {$track_x + 0.2}] $stub_high
         rect m3 $track_x [expr {$bus_low - 0.05}] [expr {$track_x + 0.2}] [expr {$stub_high + 0.05}]
         rect v3 $track_x $bus_low [expr {$track_x + 0.2}] [expr {$bus_low + 0.2}]
+        set last($cell) [expr {$track_x + 0.2}]
     }
 }
 close $placement
@@ -272,10 +283,16 @@ foreach side {left right} {
 }
 
 # Draw the cell buses and label the ports in the schematic's order
+# Each binary bus ends just past its last track, the rightmost because columns
+# are drawn from the left, so that it couples to no bus beyond its own units.
 set bus_right [lindex $strap(right,vcas) 1]
 for {set cell 0} {$cell < $cells} {incr cell} {
     set low [expr {$origin_y - $bus_top_gap - $cell * $bus_pitch - 0.2}]
-    rect m4 0 $low $bus_right [expr {$low + 0.2}]
+    set right $bus_right
+    if {$cell >= 31} {
+        set right [expr {$last($cell) + 0.1}]
+    }
+    rect m4 0 $low $right [expr {$low + 0.2}]
     box values 0 [format %.3f $low] 0.5 [format %.3f [expr {$low + 0.2}]]
     label c$cell c m4
     port make [expr {$cell + 1}]
