@@ -26,6 +26,12 @@ T {outp} -24 -35 0 0 0.2 0.2 {}
 L 4 20 -60 20 -40 {}
 B 5 17.5 -62.5 22.5 -57.5 {name=outn dir=inout}
 T {outn} 16 -35 0 0 0.2 0.2 {}
+L 4 -60 -60 -60 -40 {}
+B 5 -62.5 -62.5 -57.5 -57.5 {name=vdda dir=inout}
+T {vdda} -64 -35 0 0 0.2 0.2 {}
+L 4 -40 60 -40 40 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=vbn dir=in}
+T {vbn} -44 23 0 0 0.2 0.2 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
 T {vss} 75 -6 0 1 0.2 0.2 {}

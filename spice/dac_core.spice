@@ -12,9 +12,9 @@ cwcn cn vss 8f
 .ends dac_slice8
 
 * Slice of weight 4: latch and switch pair
-.subckt dac_slice4 cn d en pd outp outn vdda vss
+.subckt dac_slice4 cn d en pd outp outn vdda vss vbn
 xlatch d en pd gp gn vdda vss dac_latch
-xswitch cn gp gn outp outn vss dac_switch4
+xswitch cn gp gn outp outn vdda vbn vss dac_switch4
 * estimated wire loads, gates about 40 um each
 * cn runs from the cut binary bus, about 20 um
 cwgp gp vss 8f
@@ -23,9 +23,9 @@ cwcn cn vss 4f
 .ends dac_slice4
 
 * Slice of weight 2: latch and switch pair
-.subckt dac_slice2 cn d en pd outp outn vdda vss
+.subckt dac_slice2 cn d en pd outp outn vdda vss vbn
 xlatch d en pd gp gn vdda vss dac_latch
-xswitch cn gp gn outp outn vss dac_switch2
+xswitch cn gp gn outp outn vdda vbn vss dac_switch2
 * estimated wire loads, gates about 40 um each
 * cn runs from the cut binary bus, about 10 um
 cwgp gp vss 8f
@@ -34,9 +34,9 @@ cwcn cn vss 2f
 .ends dac_slice2
 
 * Slice of weight 1: latch and switch pair
-.subckt dac_slice1 cn d en pd outp outn vdda vss
+.subckt dac_slice1 cn d en pd outp outn vdda vss vbn
 xlatch d en pd gp gn vdda vss dac_latch
-xswitch cn gp gn outp outn vss dac_switch1
+xswitch cn gp gn outp outn vdda vbn vss dac_switch1
 * estimated wire loads, gates about 40 um each
 * cn runs from the cut binary bus, about 5 um
 cwgp gp vss 8f
@@ -83,9 +83,9 @@ xslice27 c27 d27 en pd outp outn vdda vss dac_slice8
 xslice28 c28 d28 en pd outp outn vdda vss dac_slice8
 xslice29 c29 d29 en pd outp outn vdda vss dac_slice8
 xslice30 c30 d30 en pd outp outn vdda vss dac_slice8
-xslice31 c31 d31 en pd outp outn vdda vss dac_slice4
-xslice32 c32 d32 en pd outp outn vdda vss dac_slice2
-xslice33 c33 d33 en pd outp outn vdda vss dac_slice1
+xslice31 c31 d31 en pd outp outn vdda vss vbn dac_slice4
+xslice32 c32 d32 en pd outp outn vdda vss vbn dac_slice2
+xslice33 c33 d33 en pd outp outn vdda vss vbn dac_slice1
 
 * estimated wire loads
 cwen en vss 70f
