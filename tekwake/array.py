@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 from tekwake.rawfile import RawError, read
@@ -17,6 +19,9 @@ FULL_SCALE = CODES - 1
 FULL_SCALE_CURRENT = 2e-3
 TOLERANCE = 0.15
 RAW = "array.raw"
+WEIGHTS = np.array([UNITS_PER_UNARY] * UNARY_CELLS + list(BINARY_WEIGHTS))
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+CAPACITOR = re.compile(r"(?i)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
 class ArrayError(Exception):
@@ -70,11 +75,58 @@ def linearity(currents):
     return inl, dnl, span
 
 
+def farads(text):
+    match = re.fullmatch(r"(?i)([-+0-9.e]+)([afpn]?)f?", text)
+    try:
+        return float(match[1]) * SUFFIXES.get(match[2].lower(), 1.0)
+    except (TypeError, ValueError):
+        raise ArrayError(f"unparsed capacitance {text!r}") from None
+
+
+def cn_capacitance(text):
+    """Each cell node's capacitance to vss, to the other cell nodes and to every other net, in F"""
+    cells = {f"c{index}": index for index in range(CELLS)}
+    table = np.zeros((CELLS, 3))
+    for line in text.splitlines():
+        match = CAPACITOR.match(line)
+        if not match:
+            continue
+        first, second, value = match[1].lower(), match[2].lower(), farads(match[3])
+        for node, other in ((first, second), (second, first)):
+            if node in cells:
+                kind = 0 if other in ("vss", "0") else 1 if other in cells else 2
+                table[cells[node], kind] += value
+    missing = [name for name, index in cells.items() if not table[index].any()]
+    if missing:
+        raise ArrayError(f"no capacitance on {missing[0]}")
+    return table
+
+
+def print_capacitance(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ArrayError(f"cannot read the extracted array: {error}") from None
+    table = cn_capacitance(text) * 1e15
+    print(f"{'cell':<6}{'units':>6}{'vss fF':>9}{'cn fF':>9}{'other fF':>10}{'total fF':>10}{'fF a unit':>11}")
+    for index, (row, weight) in enumerate(zip(table, WEIGHTS)):
+        print(f"c{index:<5}{weight:>6}{row[0]:>9.1f}{row[1]:>9.1f}{row[2]:>10.1f}"
+              f"{row.sum():>10.1f}{row.sum() / weight:>11.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tekwake.array")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--extracted", help="print each cell node's capacitance from this netlist instead")
     args = parser.parse_args(argv)
 
+    if args.extracted:
+        try:
+            print_capacitance(args.extracted)
+        except ArrayError as error:
+            print(f"array: FAIL: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         if not args.dir:
             raise ArrayError("no run folder, give --dir or set SIGNOFF_DIR")

@@ -147,3 +147,45 @@ def test_sweep_instead_of_point_fails(raw_writer, tmp_path):
     done = run(tmp_path)
     assert done.returncode == 1
     assert "expected one operating point" in done.stderr
+
+
+# Common-node capacitance of the extracted array
+
+def extracted(extra=""):
+    lines = ["* dac_array, extracted by Magic", ".subckt dac_array c0 c1 vss"]
+    lines += [f"C{index} c{index} vss {index + 1}f" for index in range(34)]
+    lines += ["Cw0 c0 c1 2e-15", "Cw1 c33 c32 0.5f", "Cw2 c33 net_7 1.5e-15", "Cw3 vbn vss 9f", extra, ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_capacitance_sums_each_kind():
+    table = array.cn_capacitance(extracted()) * 1e15
+    assert table[0] == pytest.approx([1, 2, 0])
+    assert table[1] == pytest.approx([2, 2, 0])
+    assert table[33] == pytest.approx([34, 0.5, 1.5])
+    assert table[32] == pytest.approx([33, 0.5, 0])
+    assert table[5].sum() == pytest.approx(6)
+
+
+def test_capacitance_command_prints_per_unit(tmp_path):
+    path = tmp_path / "dac_array.spice"
+    path.write_text(extracted())
+    done = subprocess.run([sys.executable, "-m", "tekwake.array", "--extracted", str(path)],
+                          capture_output=True, text=True, cwd=ROOT)
+    print(done.stdout)
+    rows = {line.split()[0]: line.split() for line in done.stdout.splitlines()[1:]}
+    assert done.returncode == 0
+    assert len(rows) == 34
+    assert float(rows["c0"][-1]) == pytest.approx(3 / 8, abs=0.05)
+    assert float(rows["c33"][-1]) == pytest.approx(36.0)
+
+
+def test_capacitance_of_missing_cell_fails():
+    text = "\n".join(line for line in extracted().splitlines() if not line.startswith("C20 "))
+    with pytest.raises(ArrayError, match="no capacitance on c20"):
+        array.cn_capacitance(text)
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(ArrayError, match="unparsed capacitance"):
+        array.cn_capacitance(extracted("Cw9 c3 c4 1.2x"))
