@@ -1,10 +1,9 @@
 """Array linearity from cell currents"""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
-
-import re
 
 import numpy as np
 

@@ -189,3 +189,10 @@ def test_capacitance_of_missing_cell_fails():
 def test_garbled_capacitance_fails():
     with pytest.raises(ArrayError, match="unparsed capacitance"):
         array.cn_capacitance(extracted("Cw9 c3 c4 1.2x"))
+
+
+def test_capacitance_of_missing_netlist_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "tekwake.array", "--extracted", str(tmp_path / "none.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "cannot read the extracted array" in done.stderr
