@@ -27,9 +27,9 @@ T {with the unary ones} -560 -32 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 0 0 1 {name=M4 l=0.4u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M3} 800 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=M5 l=1.1u w=4.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 3/4 of seven units, so that dn} -360 440 0 0 0.2 0.2 {}
-T {sits near the cn level; 1.1 um long to} -360 454 0 0 0.2 0.2 {}
-T {keep the gate load on vbn small} -360 468 0 0 0.2 0.2 {}
+T {W/L of seven units, 6.2 units at tt,} -360 440 0 0 0.2 0.2 {}
+T {so that dn sits near the cn level; 1.1 um} -360 454 0 0 0.2 0.2 {}
+T {long to keep the gate load on vbn small} -360 468 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -160 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 720 -160 0 1 {name=l2 lab=vdda}
 C {lab_pin.sym} -380 120 0 0 {name=l3 lab=dn}
