@@ -213,11 +213,11 @@ the half-width dummies the sfdr bench at tt gives a spread of 118 to 127 ps and
 66.2 to 68.0 dBc (65.1 to 68.0 dBc before). The driver and static figures at tt
 did not change, and the step settled in 1.61 ns instead of 1.65 ns.
 
-The rest comes from the drawn array. In its extracted netlist the common node of
-the 2- and 1-unit cells carries 50 and 57 fF per unit of current, against about
-25 fF for a unary cell, much of it coupling between neighbouring cn nets. The
-row ``cell_skew`` therefore stays open. Closing it needs cn routing for the
-binary cells with the unary capacitance per unit, or faster drivers for them.
+In the extracted array of that version the common nodes of the 2- and 1-unit
+cells carried 50 and 57 fF per unit of current, against about 25 fF for a
+unary cell, much of it coupling between neighbouring cn nets. The notes from
+"Binary cells beside their taps" on show that the switch pairs' finger count,
+not this coupling, set most of the lag.
 
 Wake-up tail after the boost
 ----------------------------
@@ -493,11 +493,12 @@ the clock buffer (247 ps to en at ss_cold) and the latch's slow node, so the
 0.4 ns budget is still missed at tt and ss_cold.
 
 The cn wire estimates now follow the weight, 1 fF a unit (8, 4, 2 and 1 fF),
-because the binary buses are cut at their taps. With both changes the sfdr
-bench (``signoff sim signoff/dac.toml sfdr --corner tt --samples 5``) gives a
-skew of 101.7 to 109.7 ps (118 to 127 ps before), a unary spread of 4.7 to
-6.7 ps, and 65.6 to 68.0 dBc. The step bench settles in 1.42 ns at tt and
-1.57 ns at ss_cold.
+for binary buses cut at their taps. The drawn array of this version did not
+cut them, and every binary bus still spanned the whole array (see "Binary
+cells beside their taps" below). With both changes the sfdr bench (``signoff
+sim signoff/dac.toml sfdr --corner tt --samples 5``) gave a skew of 101.7 to
+109.7 ps (118 to 127 ps before), a unary spread of 4.7 to 6.7 ps, and 65.6 to
+68.0 dBc. The step bench settled in 1.42 ns at tt and 1.57 ns at ss_cold.
 
 Attempts on the binary cells' lag
 ---------------------------------
@@ -517,13 +518,15 @@ Attempts on the binary cells' lag
 3. Dummies on a node of their own, tied to cn through 200 kOhm and held by a
    gate capacitor, with the unary cn padded by 80 fF. The binary gates crossed
    6 to 8 ps late and the unary spread fell to 1.1 ps, but the 1-unit cell
-   still lagged by 96 ps without mismatch, because its cn also couples to the
-   unary cn nets through 51 fF and follows their delayed dip. This ran only
-   with an ideal resistor in scratch and was not kept.
+   still lagged by 96 ps without mismatch. Its cn couples 51 fF to other cn
+   nets, but 41 fF of that is to the 2-unit cell's node and only about 10 fF
+   to the unary ones. This ran only with an ideal resistor in scratch and was
+   not kept.
 
-The remaining cause is the 1-unit cell's common node in the drawn array,
-where coupling to other cn nets (51 fF for 7.8 uA) outweighs everything that
-the slice can pad. Row ``cell_skew`` stays open at 101.7 to 109.7 ps at tt.
+This note first put the remaining cause in the 1-unit cell's common node.
+The binary buses of that drawing were not cut, and most of the lag came from
+the switch pairs' finger count ("Switch fingers set the binary lag"). Row
+``cell_skew`` was then 101.7 to 109.7 ps at tt.
 
 CI cost counted in iterations
 -----------------------------
@@ -694,3 +697,224 @@ gives one run of each bench on the new sizes (schematic, extracted array).
 Of the 890 um of pmos that the change adds, off in power-down, the headers M13
 and M17 of the 34 latches hold 816 um, so they are the likely cause of the
 added leakage. Their share was not measured.
+
+Binary cells beside their taps
+------------------------------
+
+The notes above took the binary buses as cut, but in the drawn array every
+binary bus spanned the whole array, and c32 and c33 sat at the centre, about
+50 um of track above their buses. The array script now moves c33 and c32 to
+the first three positions of the bottom row, beside their ports, gives the
+three unary units from there the centre positions, and ends each binary bus
+0.1 um past its last track. The 4-unit cell keeps its quad.
+
+.. list-table:: The move, extracted array
+   :header-rows: 1
+
+   * - Figure
+     - Centre, full buses
+     - Beside the taps, cut buses
+   * - cn wiring of c31, c32 and c33, fF a unit
+     - 27.2, 50.0, 56.7
+     - 20.1, 10.3, 9.5
+   * - cn wiring of the unary cells, fF a unit
+     - 15.6 to 29.6
+     - 15.6 to 29.6
+   * - INL from a 1 % gradient along x, along y and quadratic
+     - 0.0007, 0.0007, 0.016 LSB
+     - 0.026, 0.030, 0.015 LSB
+   * - Row ``array_inl``, worst at ss_cold
+     - 0.237 LSB
+     - 0.247 LSB
+
+The wiring comes from ``signoff extract signoff/dac.toml dac_array`` and
+``python3 -m tekwake.array --extracted build/extracted/dac_array.spice``
+(``doc/layout.rst`` gives every cell), the gradient figures from
+``python3 scripts/placement.py`` and the row from ``signoff run
+signoff/array.toml -j 2``, which also gave DRC clean and LVS matched. The
+three unary cells that lost a corner unit to the centre carry the gradient
+error.
+
+The move alone hardly changed the skew. In scratch runs of the fit deck's
+switching transient at tt without mismatch (schematic leaves with the
+extracted array), the 1-unit cell lagged the unary mean by 103.5 ps before and
+by 99.2 ps after.
+
+Switch fingers set the binary lag
+---------------------------------
+
+With the 1-unit switch pair hung on the gates of the c0 slice in a scratch
+copy of the core, so that both see one gate waveform, the 1-unit cell still
+switched 110 ps after c0 (tt, no mismatch). The lag lies in the switch pair.
+Isolated pairs with ideal gate ramps and an ideal tail of 7.84 uA a unit give
+an instant that follows the finger count alone, whatever the width or the
+number of units.
+
+.. list-table:: Isolated switch pair, 4 um a unit, L 0.4 um, tt
+   :header-rows: 1
+
+   * - Fingers
+     - Instant after the gate ramp
+   * - 1 (4, 8 or 32 um)
+     - 363 ps
+   * - 2
+     - 302 ps
+   * - 4
+     - 272 ps
+   * - 8
+     - 257 ps
+
+The kit's model sets the outer fringe capacitance ``cfrw`` to 2e-16/ng
+(``sg13g2_moslv_parm.lib``), so a device of many fingers carries the fringe
+of one. An AC run at tt with the gate at 0 V gives 2.12 fF a unit of gate to
+drain capacitance for the 1-finger 4 um switch and 1.42 fF for the 8-finger
+unary one. The extra 0.7 fF at 1.2 V of swing is 0.83 fC on the output, 106 ps
+of a 7.84 uA unit.
+
+Every binary switch device now has 8 fingers. The 1-unit cell's fingers are
+then 0.5 um wide, which in the model raises their threshold, puts cn 12 to
+23 mV below a unary cn at tt and makes the binary cells switch 1.0 to 7.5 ps
+late. The switch widths are therefore 15.72, 7.8 and 3.76 um, 1.75, 2.5 and
+6 % under 4 um a unit, at about 2.2 ps of instant for each % of width. The
+1-unit cell's cn then settles at 0.623 V at ss_cold against 0.656 V for a
+unary cell, which leaves it about 20 mV over the 0.57 V that source and
+cascode need at the bottom of its dip.
+
+Binary gate loads that follow a real switch pair
+------------------------------------------------
+
+Each binary pair carries a replica of the missing part of a unary pair. M3 and
+M4 have the missing width (16, 24 and 28 um) in 4 um fingers, gates on gp and
+gn, drains on vdda and sources on a shared node dn. M5, 1.1 um long on vbn
+with the W/L of the missing units, sinks dn. dn sits near the cn level, so the
+dummies form their channel only near the top of the swing, and their channel
+charge cancels through dn as a real pair's does through cn. xschem takes a
+subcircuit's pin order from the symbol and exits with code 10 when the
+schematic has pins that the symbol lacks, so the three switch symbols got
+vdda and vbn pins. The planted fault ``unary_column_swapped`` now carries the
+binary slices' vbn port. Applied by hand to a copy and run with ``signoff sim
+signoff/dac.toml sfdr -j 2``, it still fails row ``sfdr`` with 42.96 to
+43.14 dBc over the 15 samples.
+
+.. list-table:: Binary cells against the unary mean, no mismatch, scratch
+   runs of the switching transient
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gate crossing, 4-, 2- and 1-unit cells
+     - +0.3, -0.4, -0.9 ps
+     - +0.5, -0.3, -0.9 ps
+     - +0.2, -0.4, -0.9 ps
+   * - Instant, 4-, 2- and 1-unit cells
+     - 0.0, +0.3, -1.1 ps
+     - +1.6, +1.7, +2.3 ps
+     - -0.9, -0.8, -3.3 ps
+   * - Skew of the 34 cells
+     - 1.9 ps
+     - 2.8 ps
+     - 3.9 ps
+
+Attempts not kept, scratch runs of the switching transient at tt without
+mismatch unless noted:
+
+1. Dummies with drain and source on dn, tied to cn through a 200 kOhm rhigh
+   resistor. The gates crossed within 7 ps, but the instants lagged by
+   16 to 62 ps, because a few tens of mV between dn and cn drive a fraction
+   of a uA through the resistor over the fit's 3.3 ns window.
+2. dn held by a source follower from vdda over one unit-sized source. The
+   gates crossed within 1.6 ps, but the instants lagged by 12.5 to 25.4 ps.
+   The follower holds dn only upwards, so the rising gate lifts dn and with it
+   the gate that stays high, 45 mV above a unary gate.
+3. One unit-sized source (2.36 by 4.4 um) on dn. dn sat about 0.1 V above cn
+   at tt, and ``signoff sim signoff/dac.toml sfdr --corner ss_cold --samples
+   5`` gave 5.7 to 11.6 ps, which misses the row.
+4. Unit-sized sinks of the full missing current (9.44, 14.16 and 16.52 um by
+   4.4 um) met the row at every corner, but added 6.5 % to vbn's gate load,
+   and ``signoff sim signoff/dac.toml wake --corner ff_hot`` gave 377 ns
+   against 347 ns.
+
+Cell skew met
+-------------
+
+``signoff sim signoff/dac.toml sfdr --corner X --samples 5 -j 2`` (model fitted
+to the schematic leaves with the extracted array) gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Row ``cell_skew``, 5 samples, at most 10 ps
+     - 3.60 to 6.13 ps
+     - 5.06 to 9.11 ps
+     - 3.30 to 8.52 ps
+   * - Unary spread, 5 samples
+     - 3.60 to 4.63 ps
+     - 4.27 to 5.70 ps
+     - 3.24 to 4.48 ps
+   * - Row ``sfdr``, 5 samples
+     - 61.6 to 63.8 dBc
+     - 59.0 to 60.4 dBc
+     - 62.8 to 65.3 dBc
+   * - Odd and even apart, sample 1
+     - 41.5 ps at c27
+     - 55.8 ps at c27
+     - 35.8 ps at c27
+   * - Newton iterations, fits and odd and even run
+     - 18,220
+     - 16,092
+     - 17,058
+
+The worst samples are set by the 1-unit cell, whose instant follows its own
+current, because its switch's gate to drain charge is fixed. At ss_cold sample
+2 its unit is 1.4 % low and its instant 7.0 ps after the unary mean, and at
+ff_hot sample 5 it is 1.4 % high and 6.4 ps early. A line through the five
+samples of each corner gives 2.1 to 2.5 ps for each % of current. The margin
+is 0.9 ps at ss_cold and 1.5 ps at ff_hot.
+
+Cost of the dummy sinks
+-----------------------
+
+The sinks draw real current from vdda. A scratch operating point at tt
+(``dac_bias`` schematic, each switch cell with gp high and its dummy drains on
+an ammeter) gives 47.6, 40.0 and 25.5 uA for the 1-, 2- and 4-unit cells,
+113.1 uA in all, or 14.8 units of the 7.64 uA unit there, with dn at 0.795 to
+0.798 V. The cost and the benches that the sinks could move are in the table.
+"Without" is a scratch copy with the gates of the three sinks on vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, command
+     - Without the sinks
+     - With the sinks
+   * - Row ``active_power``, ``signoff sim signoff/dac.toml power --corner tt``
+     - 3.009 mW
+     - 3.145 mW
+   * - Row ``pd_current``, same run
+     - 0.264 uA
+     - 0.270 uA
+   * - Row ``wake_fast``, ``signoff sim signoff/dac.toml wake --corner ff_hot``
+     - 347.3 ns
+     - 347.3 ns
+
+The vdda current rises by 113.4 uA, the sinks' whole current, and the active
+power by 0.136 mW (4.5 %), within the 6 mW row. The sinks' gates do not move
+the wake, which misses its 300 ns stretch row with or without them.
+
+Sinks of half the width (2.065, 1.77 and 1.18 um, scratch copy) draw 53.0 uA
+with dn at 0.827 V, but ``signoff sim signoff/dac.toml sfdr --corner ss_cold
+--samples 5 -j 2`` then gives 5.70 to 10.19 ps, which misses the row by
+0.19 ps (5.06 to 9.11 ps with the full sinks). The full sinks are kept.
+
+The whole-core sweep of ``signoff sim signoff/dac.toml static_check --corner
+tt`` converges at every code, with dynamic gmin stepping completing as before,
+and takes 23,277 Newton iterations against 23,487 with the previous drawing
+and switch cells. Row ``static_methods`` is met with 0.0079 LSB at sample 1
+(0.00002 LSB before). That difference lies at code 192 alone, 6 uV of the
+differential output, and every other code agrees within 0.00002 LSB.
