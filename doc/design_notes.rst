@@ -698,77 +698,6 @@ Of the 890 um of pmos that the change adds, off in power-down, the headers M13
 and M17 of the 34 latches hold 816 um, so they are the likely cause of the
 added leakage. Their share was not measured.
 
-CI budget at 500,000 iterations
--------------------------------
-
-The clean-clone CI run before this change took 616,469 iterations against a
-budget of 500,000, of which 15,000 are kept for the drawn core's step. The
-changes below were each tried on a deck that ``signoff sim`` had assembled
-(schematic leaves with the extracted array, no mismatch), run by hand with
-ngspice in a scratch folder, and compared reading by reading.
-
-The planted column swap ran the sfdr bench's 15 fits and tones at every
-corner, 52,549 iterations, to fail a row it misses by a few dB. It now fails
-``sfdr_nominal``, a project row of the model's own at tt without mismatch
-(SFDR 50 dBc or more), which costs one fit and one tone. The clean design gives
-63.29 dBc there in 2,555 iterations, the swapped copy 43.07 dBc in 2,509.
-
-.. list-table:: Step limit of 1 ns on the whole-macro decks
-   :header-rows: 1
-
-   * - Deck and corner
-     - Iterations before
-     - Iterations after
-     - Figure before and after
-   * - function, tt
-     - 17,037
-     - 15,306
-     - worst error 0.0168 and 0.0215 LSB
-   * - function, ss_cold
-     - 17,607
-     - 16,150
-     - worst error 0.0196 and 0.0145 LSB
-   * - function, ff_hot
-     - 16,235
-     - 14,785
-     - worst error 0.0157 and 0.0145 LSB
-   * - agree ramp, tt
-     - 18,594
-     - 16,679
-     - period means within 0.0002 LSB
-   * - agree ramp, ss_cold
-     - 19,368
-     - 17,686
-     - period means within 0.0002 LSB
-   * - agree ramp, ff_hot
-     - 19,046
-     - 17,052
-     - period means within 0.0002 LSB
-
-The function deck also runs at a voltage tolerance of 10 uV and a current
-tolerance of 0.1 nA. Its single readings moved by up to 0.0144 LSB (ss_cold),
-but its gating figure, the worst error, moved by 0.0051 LSB at most. The
-agreement ramp's readings moved by up to 0.0076 LSB.
-
-Attempts not kept:
-
-1. The step deck with the same 1 ns limit took 5,112 instead of 5,421
-   iterations at tt, but the settling time moved from 1.197 to 1.225 ns, more
-   than 10 ps, so the step deck keeps its own settings.
-2. ``trtol=20``, ``itl4`` of 5 or 20 and a limit of 2.5 ns saved nothing
-   more on the function deck.
-3. A smooth (tanh) clock without breakpoints gave fewer time points but more
-   iterations (13,054 against 11,687 on a deck at a constant code). The
-   clock edges alone take about 74 % of a transient's iterations, with 55 to
-   60 time points within 0.5 ns of each edge.
-4. The whole-core sweep of static_check needs dynamic gmin stepping at 36 of
-   its 37 code steps, and each stepping restarts from zero (10,991 iterations
-   for tt sample 1). ``itl2=10`` with ``gminfactor=100`` took 7,579 with equal
-   results, but small changes of either (``itl2=20``, ``gminfactor`` of 30 or
-   1000, ``itl2=5``) gave 11,075 to 14,519 or fell back to source stepping,
-   so it is too fragile to keep. ``gminsteps=4`` took 25,705 with failed
-   points, and a ``gshunt`` of 1e-10 moved the results by 0.03 LSB.
-
 Binary cells beside their taps
 ------------------------------
 
@@ -989,3 +918,74 @@ and takes 23,277 Newton iterations against 23,487 with the previous drawing
 and switch cells. Row ``static_methods`` is met with 0.0079 LSB at sample 1
 (0.00002 LSB before). That difference lies at code 192 alone, 6 uV of the
 differential output, and every other code agrees within 0.00002 LSB.
+
+CI budget at 500,000 iterations
+-------------------------------
+
+The clean-clone CI run before this change took 616,469 iterations against a
+budget of 500,000, of which 15,000 are kept for the drawn core's step. The
+changes below were each tried on a deck that ``signoff sim`` had assembled
+(schematic leaves with the extracted array, no mismatch), run by hand with
+ngspice in a scratch folder, and compared reading by reading.
+
+The planted column swap ran the sfdr bench's 15 fits and tones at every
+corner, 52,549 iterations, to fail a row it misses by a few dB. It now fails
+``sfdr_nominal``, a project row of the model's own at tt without mismatch
+(SFDR 50 dBc or more), which costs one fit and one tone. The clean design gives
+63.29 dBc there in 2,555 iterations, the swapped copy 43.07 dBc in 2,509.
+
+.. list-table:: Step limit of 1 ns on the whole-macro decks
+   :header-rows: 1
+
+   * - Deck and corner
+     - Iterations before
+     - Iterations after
+     - Figure before and after
+   * - function, tt
+     - 17,037
+     - 15,306
+     - worst error 0.0168 and 0.0215 LSB
+   * - function, ss_cold
+     - 17,607
+     - 16,150
+     - worst error 0.0196 and 0.0145 LSB
+   * - function, ff_hot
+     - 16,235
+     - 14,785
+     - worst error 0.0157 and 0.0145 LSB
+   * - agree ramp, tt
+     - 18,594
+     - 16,679
+     - period means within 0.0002 LSB
+   * - agree ramp, ss_cold
+     - 19,368
+     - 17,686
+     - period means within 0.0002 LSB
+   * - agree ramp, ff_hot
+     - 19,046
+     - 17,052
+     - period means within 0.0002 LSB
+
+The function deck also runs at a voltage tolerance of 10 uV and a current
+tolerance of 0.1 nA. Its single readings moved by up to 0.0144 LSB (ss_cold),
+but its gating figure, the worst error, moved by 0.0051 LSB at most. The
+agreement ramp's readings moved by up to 0.0076 LSB.
+
+Attempts not kept:
+
+1. The step deck with the same 1 ns limit took 5,112 instead of 5,421
+   iterations at tt, but the settling time moved from 1.197 to 1.225 ns, more
+   than 10 ps, so the step deck keeps its own settings.
+2. ``trtol=20``, ``itl4`` of 5 or 20 and a limit of 2.5 ns saved nothing
+   more on the function deck.
+3. A smooth (tanh) clock without breakpoints gave fewer time points but more
+   iterations (13,054 against 11,687 on a deck at a constant code). The
+   clock edges alone take about 74 % of a transient's iterations, with 55 to
+   60 time points within 0.5 ns of each edge.
+4. The whole-core sweep of static_check needs dynamic gmin stepping at 36 of
+   its 37 code steps, and each stepping restarts from zero (10,991 iterations
+   for tt sample 1). ``itl2=10`` with ``gminfactor=100`` took 7,579 with equal
+   results, but small changes of either (``itl2=20``, ``gminfactor`` of 30 or
+   1000, ``itl2=5``) gave 11,075 to 14,519 or fell back to source stepping,
+   so it is too fragile to keep. ``gminsteps=4`` took 25,705 with failed
+   points, and a ``gshunt`` of 1e-10 moved the results by 0.03 LSB.
