@@ -12,14 +12,15 @@ C {opin.sym} 3240 -20 0 0 {name=p4 lab=gp}
 C {opin.sym} 2640 -20 0 0 {name=p5 lab=gn}
 C {iopin.sym} -320 -420 0 1 {name=p6 lab=vdda}
 C {iopin.sym} -320 390 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pd cuts the supply of the} 130 -350 0 0 0.2 0.2 {}
-T {vddd-driven gate} 130 -336 0 0 0.2 0.2 {}
-T {complement only needs to} 130 -230 0 0 0.2 0.2 {}
-T {settle before en} 130 -216 0 0 0.2 0.2 {}
+T {pd header of the vddd-driven gate,} 130 -364 0 0 0.2 0.2 {}
+T {0.4 um long: 1.3 nA at ff_hot as the} 130 -350 0 0 0.2 0.2 {}
+T {only off device, with d low} 130 -336 0 0 0.2 0.2 {}
+T {M1 and M2 wide: db holds up while en} 130 -230 0 0 0.2 0.2 {}
+T {couples it down through the gate of M7} 130 -216 0 0 0.2 0.2 {}
 T {minimum, not timing critical} 40 100 0 0 0.2 0.2 {}
 T {holds db low} 410 30 0 0 0.2 0.2 {}
 T {in power-down} 410 44 0 0 0.2 0.2 {}
@@ -71,41 +72,49 @@ N 1020 60 1100 60 {}
 N 1100 60 1100 390 {}
 N 620 30 620 -110 {}
 N 1020 30 1020 -70 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Wp equal to Wn: the rise} 1510 -230 0 0 0.2 0.2 {}
-T {still trails the fall} 1510 -216 0 0 0.2 0.2 {}
-T {strong pull-down of the latch pair} 1510 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M9 l=0.15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wp below Wn, 1 um to 1.2 um: the rise} 1510 -230 0 0 0.2 0.2 {}
+T {trails the fall, so the switch gates cross} 1510 -216 0 0 0.2 0.2 {}
+T {high; 0.15 um long holds it at ff_hot} 1510 -202 0 0 0.2 0.2 {}
+T {strong pull-down of the latch pair,} 1510 30 0 0 0.2 0.2 {}
+T {its source on the pd footer} 1510 44 0 0 0.2 0.2 {}
 N 1420 -200 1420 -230 {}
 N 1420 -230 1420 -420 {}
-N 1420 60 1420 90 {}
-N 1420 90 1420 390 {}
+N 1420 60 1450 60 {}
+C {lab_pin.sym} 1450 60 0 1 {name=l9 sig_type=std_logic lab=vss}
+N 1420 90 1420 130 {}
+N 1420 130 1620 130 {}
+N 1620 130 1820 130 {}
+C {lab_wire.sym} 1520 130 0 0 {name=l10 sig_type=std_logic lab=foot}
 N 1420 -170 1420 -70 {}
 N 1420 -70 1420 30 {}
 N 1340 -200 1340 -110 {}
 N 1340 -110 1340 60 {}
 N 1340 -200 1380 -200 {}
 N 1340 60 1380 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M11 l=0.15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M9} 1910 -230 0 0 0.2 0.2 {}
 T {same as M10} 1910 30 0 0 0.2 0.2 {}
 N 1820 -200 1820 -230 {}
 N 1820 -230 1820 -420 {}
-N 1820 60 1820 90 {}
-N 1820 90 1820 390 {}
+N 1820 60 1850 60 {}
+C {lab_pin.sym} 1850 60 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 1820 90 1820 130 {}
 N 1820 -170 1820 -110 {}
 N 1820 -110 1820 30 {}
 N 1740 -200 1740 -70 {}
 N 1740 -70 1740 60 {}
 N 1740 -200 1780 -200 {}
 N 1740 60 1780 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {static pd header, three times} 2330 -350 0 0 0.2 0.2 {}
-T {M14: no load on qb} 2330 -336 0 0 0.2 0.2 {}
+T {static pd header, 0.26 um long for a third} 2330 -364 0 0 0.2 0.2 {}
+T {of the leakage per drive; in power-down it} 2330 -350 0 0 0.2 0.2 {}
+T {is in series with an off M14, 6 nA at ff_hot} 2330 -336 0 0 0.2 0.2 {}
 T {strong pull-up: gate rises} 2330 -230 0 0 0.2 0.2 {}
 T {fast on 60 fF} 2330 -216 0 0 0.2 0.2 {}
 T {weak pull-down, four times the} 2240 86 0 0 0.2 0.2 {}
@@ -137,7 +146,7 @@ N 2160 -380 2160 -320 {}
 N 2160 -320 2180 -320 {}
 N 2460 310 2460 60 {}
 N 2460 60 2480 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,6 +177,50 @@ N 2760 -380 2760 -320 {}
 N 2760 -320 2780 -320 {}
 N 3060 310 3060 60 {}
 N 3060 60 3080 60 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd footer: lets the pull-ups take} 1660 170 0 0 0.2 0.2 {}
+T {q and qb high in power-down; 0.5 um} 1660 184 0 0 0.2 0.2 {}
+T {barely slows the latch, 0.8 nA at ff_hot} 1660 198 0 0 0.2 0.2 {}
+N 1620 130 1620 170 {}
+N 1620 200 1620 230 {}
+N 1620 230 1620 250 {}
+C {lab_pin.sym} 1620 250 0 1 {name=l12 sig_type=std_logic lab=vss}
+N 1560 200 1580 200 {}
+C {lab_pin.sym} 1560 200 0 0 {name=l13 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -320 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pd pull-ups, minimum: q and qb high} 1560 -390 0 0 0.2 0.2 {}
+T {turn both output pmos off} 1560 -376 0 0 0.2 0.2 {}
+N 1520 -320 1520 -350 {}
+N 1520 -350 1520 -420 {}
+N 1520 -290 1520 -270 {}
+C {lab_pin.sym} 1520 -270 0 1 {name=l14 sig_type=std_logic lab=q}
+N 1460 -320 1480 -320 {}
+C {lab_pin.sym} 1460 -320 0 0 {name=l15 sig_type=std_logic lab=pdb}
+N 1920 -320 1920 -350 {}
+N 1920 -350 1920 -420 {}
+N 1920 -290 1920 -270 {}
+C {lab_pin.sym} 1920 -270 0 1 {name=l16 sig_type=std_logic lab=qb}
+N 1860 -320 1880 -320 {}
+C {lab_pin.sym} 1860 -320 0 0 {name=l17 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -330 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -240 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pdb for the footer and pull-ups,} 1200 -400 0 0 0.2 0.2 {}
+T {pmos 0.5 um long: 0.15 nA at ff_hot} 1200 -386 0 0 0.2 0.2 {}
+N 1170 -330 1170 -360 {}
+N 1170 -360 1170 -420 {}
+N 1170 -300 1170 -285 {}
+N 1170 -285 1170 -270 {}
+C {lab_wire.sym} 1170 -285 0 0 {name=l18 sig_type=std_logic lab=pdb}
+N 1170 -240 1170 -210 {}
+N 1170 -210 1170 -190 {}
+C {lab_pin.sym} 1170 -190 0 1 {name=l19 sig_type=std_logic lab=vss}
+N 1110 -330 1130 -330 {}
+N 1110 -240 1130 -240 {}
+N 1110 -330 1110 -285 {}
+N 1110 -285 1110 -240 {}
+N 1090 -285 1110 -285 {}
+C {lab_pin.sym} 1090 -285 0 0 {name=l20 sig_type=std_logic lab=pd}
 N -320 -420 3120 -420 {}
 N -320 390 3120 390 {}
 N -320 -380 -280 -380 {}
@@ -206,8 +259,9 @@ N 3120 -20 3240 -20 {}
 T {gn 0 to 1.20 V} 2540 -60 0 0 0.2 0.2 {layer=13}
 T {gp 0 to 1.20 V} 3140 -60 0 0 0.2 0.2 {layer=13}
 T {gp and gn cross at 1.15 V,} 2540 120 0 0 0.2 0.2 {layer=13}
-T {0.31 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
+T {0.34 ns after clk falls} 2540 134 0 0 0.2 0.2 {layer=13}
 T {(unary cell)} 2540 148 0 0 0.2 0.2 {layer=13}
 T {q, qb and db swing rail to rail, n1 to n3 sit at 1.20 V. tt figures: schematic netlists, driver bench with its 34 latches} -200 440 0 0 0.2 0.2 {}
 T {d high steers the cell current to outn (gn high).} -320 480 0 0 0.3 0.3 {}
-T {Each output stage is a NOR with pd, so both switch gates sit at vss in power-down with no path from vdda.} -320 501 0 0 0.3 0.3 {}
+T {In power-down the footer opens the latch pair and the pull-ups take q and qb high, so each output pmos is off in series with its off header,} -320 501 0 0 0.3 0.3 {}
+T {and M15 to M20 hold both switch gates at vss.} -320 522 0 0 0.3 0.3 {}
