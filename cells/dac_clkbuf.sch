@@ -47,7 +47,7 @@ N -40 -320 -20 -320 {}
 N 260 310 260 60 {}
 N 260 60 280 60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pmos weak, nmos strong:} 910 -230 0 0 0.2 0.2 {}
 N 820 -200 820 -230 {}
 N 820 -230 820 -420 {}
@@ -59,10 +59,12 @@ N 740 -200 740 -20 {}
 N 740 -20 740 60 {}
 N 740 -200 780 -200 {}
 N 740 60 780 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=0.15u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M8 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pmos four times the nmos:} 1310 -230 0 0 0.2 0.2 {}
-T {fast en rise into 34 latch feet} 1310 -216 0 0 0.2 0.2 {}
+T {pmos over four times the nmos:} 1310 -244 0 0 0.2 0.2 {}
+T {fast en rise into 34 latch feet;} 1310 -230 0 0 0.2 0.2 {}
+T {90 um at 0.15 um drives like 80 um at} 1310 -216 0 0 0.2 0.2 {}
+T {0.13 um and leaks 151 nA, not 259 nA, at ff_hot} 1310 -202 0 0 0.2 0.2 {}
 N 1220 -200 1220 -230 {}
 N 1220 -230 1220 -420 {}
 N 1220 60 1220 90 {}
@@ -103,8 +105,8 @@ N 1400 -20 1540 -20 {}
 N 1400 -20 1400 140 {}
 N 1400 140 1800 140 {}
 N 1620 -20 1800 -20 {}
-T {en rises 106 ps after clk falls} 1420 150 0 0 0.2 0.2 {layer=13}
-T {and falls 253 ps after it rises} 1420 164 0 0 0.2 0.2 {layer=13}
+T {en rises 110 ps after clk falls} 1420 150 0 0 0.2 0.2 {layer=13}
+T {and falls 291 ps after it rises} 1420 164 0 0 0.2 0.2 {layer=13}
 T {1.20 V} 40 -250 0 0 0.2 0.2 {layer=13}
 T {clki fall, the critical edge} 910 -216 0 0 0.2 0.2 {}
 T {Every node swings rail to rail, 0 to 1.20 V. tt figures: schematic netlists, driver bench with its 34 latches} -200 440 0 0 0.2 0.2 {}
