@@ -25,11 +25,14 @@ array: spice/dac_array.spice
 spice/dac_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
-# Core with ammeters for the static cell bench
-bench-netlists: build/bench/dac_core_metered.spice
+# Core copies with ammeters, for the static cell bench and the power benches
+bench-netlists: build/bench/dac_core_metered.spice build/bench/dac_core_power.spice
 
 build/bench/dac_core_metered.spice: spice/dac_core.spice tekwake/ngspice.py
 	$(PYTHON) -m tekwake.ngspice meter $< $@
+
+build/bench/dac_core_power.spice: spice/dac_core.spice tekwake/ngspice.py
+	$(PYTHON) -m tekwake.ngspice power $< $@
 
 # Python packages the scripts and tests import
 setup:

@@ -2,7 +2,7 @@
 
 .include ../spice/dac_macro.spice
 .include ../spice/dac_decoder.spice
-.include ../spice/dac_core.spice
+.include ../build/bench/dac_core_power.spice
 .include ../spice/dac_array.spice
 .include include/drive.spice
 
@@ -31,6 +31,8 @@ set num_threads=1
 * 8 ps and 0.3 mV, and the ramp readings by under 0.001 LSB.
 option method=trap reltol=2e-3
 save i(vdda) i(viref)
+save i(v.xdut.xcore.vmeter_drivers) i(v.xdut.xcore.vmeter_clkbuf) i(v.xdut.xcore.vmeter_array)
+save i(v.xdut.xcore.vmeter_bias) i(v.xdut.xcore.vmeter_iref)
 
 * move vddd, the clock and the reset to the bottom of the vddd range
 alter vddd dc=$&vddd_low
@@ -45,8 +47,28 @@ meas tran supply_idle avg i(vdda) from=540n to=560n
 meas tran iref_idle avg i(viref) from=540n to=560n
 let pd_ua = (iref_idle - supply_idle) * 1e6
 print pd_ua
+
+* shares of the idle current, from the core copy's ammeters
+meas tran drivers_idle avg i(v.xdut.xcore.vmeter_drivers) from=540n to=560n
+meas tran clkbuf_idle avg i(v.xdut.xcore.vmeter_clkbuf) from=540n to=560n
+meas tran array_idle avg i(v.xdut.xcore.vmeter_array) from=540n to=560n
+meas tran bias_idle avg i(v.xdut.xcore.vmeter_bias) from=540n to=560n
+meas tran iref_pin_idle avg i(v.xdut.xcore.vmeter_iref) from=540n to=560n
+let pd_drivers_ua = drivers_idle * 1e6
+let pd_clkbuf_ua = clkbuf_idle * 1e6
+let pd_array_ua = array_idle * 1e6
+let pd_bias_ua = bias_idle * 1e6
+let pd_iref_ua = iref_pin_idle * 1e6
+let pd_sum_ua = pd_drivers_ua + pd_clkbuf_ua + pd_array_ua + pd_bias_ua + pd_iref_ua
+print pd_drivers_ua pd_clkbuf_ua pd_array_ua pd_bias_ua pd_iref_ua pd_sum_ua
 rusage
 rusage totiter
+
+* The shares must add up to the pins' current, or a block is missing from the copy.
+if abs(pd_sum_ua - pd_ua) > 0.01
+  echo "error: block shares add up to $&pd_sum_ua uA against pd_ua $&pd_ua uA"
+  quit 1
+end
 .endc
 
 .end
