@@ -694,3 +694,194 @@ gives one run of each bench on the new sizes (schematic, extracted array).
 Of the 890 um of pmos that the change adds, off in power-down, the headers M13
 and M17 of the 34 latches hold 816 um, so they are the likely cause of the
 added leakage. Their share was not measured.
+
+Driver leakage in power-down and the latch ratio
+------------------------------------------------
+
+In power-down one 18 um header of each latch driver sat in series with an
+output pmos that was on, so it was the only off device in its path and leaked
+61 nA at ff_hot, and the latch pmos were as wide as the latch nmos (1 um each).
+The driver now takes both latch nodes high in power-down. A footer M21 of
+0.5 um under the latch nmos opens the latch pair, and the pull-ups M22 and M23
+take q and qb high, so both output pmos are off and each static header M13 or
+M17 sits in series with one of them. An inverter M24 and M25 makes pdb for the
+footer and the pull-ups. The headers are 20 um at 0.26 um, which leak a third
+as much per unit of drive as 18 um at 0.13 um, and the first stage's header M1
+is 4 um at 0.4 um. The latch pmos M9 and M11 are 1 um at 0.15 um and the latch
+nmos M10 and M12 are 1.2 um at 0.13 um, so Wp/Wn is 0.83 and the pmos has 0.72
+of the nmos's W/L. In the clock buffer the last stage's pmos is 90 um at
+0.15 um, which drives like 80 um at 0.13 um and leaks 151 nA instead of 259 nA
+alone off at ff_hot, and M6 grew from 10 to 12 um to drive its larger gate.
+
+The table gives ``signoff sim signoff/dac.toml driver --corner X`` on the new
+sizes (schematic leaves, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk pin edge to crossing
+     - 0.337 ns
+     - 0.430 ns
+     - 0.274 ns
+   * - Lowest switch-gate crossing
+     - 1.150 V (95.9 %)
+     - 1.106 V (97.0 %)
+     - 1.201 V (95.3 %)
+   * - Common-node dip
+     - 0.015 V
+     - 0.016 V
+     - 0.013 V
+   * - Lowest common node
+     - 0.770 V
+     - 0.639 V
+     - 0.899 V
+   * - Total iterations
+     - 4037
+     - 3856
+     - 3927
+
+The delay at ss_cold rose by 16 ps from 0.414 ns. The clock buffer's longer
+last stage takes 4 to 5 ps of it, and en now rises 110 ps after clk falls at
+tt instead of 106 ps. The rest is the switch gate's slower rise behind the
+0.26 um headers and the weaker latch pmos. In a scratch copy of the bench at
+ss_cold, on the slower edge, the switch gates cross 157 ps after the latch
+nodes, against 138 ps with the former latch and the new clock buffer, while the
+latch nodes cross 9 ps sooner after en.
+
+The planted fault that swaps the output-stage widths still fails row
+``common_node_dip``. The driver bench in a copy of the project with the patch
+applied gave a dip of 0.072 V at tt and 0.081 V at ss_cold, and 0.063 V at
+ff_hot, where it passes (3957, 3880 and 3931 iterations).
+
+The power benches now run on a copy of the core with a 0 V ammeter in the vdda
+branch of each block and in the iref pin, which ``python3 -m tekwake.ngspice
+power`` writes at build time. They print each block's share of the power-down
+current as figures that gate nothing, and they stop with an error if the
+shares and the pins' current differ by more than 0.01 uA. The table gives
+``signoff sim signoff/dac.toml power --corner ff_hot`` and the same with
+``pdsplit`` (schematic leaves, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share at ff_hot
+     - ``power``
+     - ``pdsplit``
+   * - 34 latch drivers
+     - 0.787 uA
+     - 0.782 uA
+   * - Clock buffer
+     - 0.249 uA
+     - 0.227 uA
+   * - Array, through the loads
+     - 1.194 uA
+     - 1.194 uA
+   * - Bias and detector
+     - 0.058 uA
+     - 0.058 uA
+   * - iref pin
+     - 0.093 uA
+     - 0.093 uA
+   * - Power-down current
+     - 2.381 uA (4.14 uA before)
+     - 2.354 uA (4.13 uA before)
+   * - Total iterations
+     - 16675
+     - 12094
+
+The power bench at tt gives 3.039 mW of active power, 0.265 uA in power-down
+and 16726 iterations. With the same command, the wake bench at tt still wakes
+in 197 ns (2889 and 27364 iterations), and the step bench at ss_cold settles in
+1.35 ns (5596 iterations).
+
+A scratch deck of one latch at ff_hot (schematic, d at 1.26 V or 0 V, en low)
+splits a driver's leakage 5 us after pd rises as follows. It leaks 21.5 nA
+with d high 0.5 us after pd, because the headers' inner nodes take about a
+microsecond to recharge through the headers' own leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - d high
+     - d low
+   * - Two headers, each over an off output pmos
+     - 12.3 nA
+     - 12.3 nA
+   * - Pull-up on q, into M7 and M8, the footer and the gate of M19
+     - 2.9 nA
+     - 2.9 nA
+   * - Pull-up on qb, into M5 and M6, the footer and the gate of M15
+     - 6.8 nA
+     - 2.9 nA
+   * - First-stage header M1
+     - 1.1 nA
+     - 1.3 nA
+   * - pdb inverter M24
+     - 0.15 nA
+     - 0.15 nA
+   * - Driver
+     - 23.2 nA
+     - 19.4 nA
+
+The driver is still above the 20 nA of the power budget at code 255. With d
+high, M5 is on and the clocked foot M6 is the only off device between qb and
+vss, 5.3 nA of the 23.2 nA. It is the one path that keeps a single off device.
+Each gate of the two on pull-downs M15 and M19 takes 1.1 nA of gate current.
+
+Scratch copies of the driver deck (schematic) that were not kept are listed
+below. The first five start from a first cut with latch pmos of 1.2 um at
+0.16 um, latch nmos of 1.4 um, a 1 um footer and M1 at 0.26 um, which gave
+0.429 ns at ss_cold, 95.1 % at ff_hot and 24.7 nA with d high. The last starts
+from the kept sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay, ss_cold
+     - Crossing, ff_hot
+     - Driver, d high
+     - Cause
+   * - One 20 um header shared by both output stages
+     - 0.403 ns
+     - 91.0 %
+     - 19.5 nA
+     - until its latch node rises, the falling gate is joined to the rising
+       one through both output pmos
+   * - The same with 80 fF on the shared node
+     - 0.406 ns
+     - 91.3 %
+     - not run
+     - the same
+   * - Output pmos M14 and M18 at 0.15 um
+     - 0.443 ns
+     - 94.2 %
+     - 22.0 nA
+     - a weaker pull-up on 60 fF
+   * - Headers of 16 um
+     - 0.433 ns
+     - 94.1 %
+     - 23.0 nA
+     - the same
+   * - Latch pmos of 1 um at 0.13 um
+     - 0.421 ns
+     - 93.5 %
+     - 24.7 nA
+     - the latch nodes rise sooner, so the gates cross lower
+   * - Clocked foot M6 of 2.4 um
+     - 0.436 ns
+     - 95.3 %
+     - 22.0 nA
+     - the qb side opens slower
+
+Leakage was chosen from one-device runs at ff_hot (85 C, 1.26 V across the
+device, gate at its source). An sg13_lv pmos of 1 um leaks 4.07 nA at 0.13 um,
+2.17 nA at 0.15 um, 0.65 nA at 0.26 um and 0.33 nA at 0.5 um. An sg13_lv nmos
+of 1 um leaks 1.82 nA at 0.13 um and 8.17 nA at 0.26 um, and one of 6 um leaks
+17.5 nA at 0.13 um, 90.5 nA at 0.3 um and 116 nA at 0.5 um, so no nmos here is
+made longer for leakage.

@@ -8,7 +8,8 @@ bits drive cells of four, two and one unit. Each unit is a cascoded sg13_lv
 NMOS current source of 7.84 uA. Each cell steers its current through one NMOS
 switch pair into two on-chip 50 ohm rppd loads, so each output sinks up to
 2 mA. A high-crossing-point latch driver re-times every switch pair on the
-clock, so both switches of a pair are never off together. The 255 units are
+clock, so both switches of a pair are never off together. Its latch has pmos
+narrower than its nmos (Wp/Wn of 1 um to 1.2 um). The 255 units are
 drawn as a common-centroid array with a dummy ring (`doc/layout.rst`), and
 every bench simulates that array from its extracted netlist. A real-number
 SystemVerilog model, fitted to transistor runs at each corner and mismatch
