@@ -842,27 +842,6 @@ Cell skew met
 ``signoff sim signoff/dac.toml sfdr --corner X --samples 5 -j 2`` (model fitted
 to the schematic leaves with the extracted array) gives the following.
 
-Driver leakage in power-down and the latch ratio
-------------------------------------------------
-
-In power-down one 18 um header of each latch driver sat in series with an
-output pmos that was on, so it was the only off device in its path and leaked
-61 nA at ff_hot, and the latch pmos were as wide as the latch nmos (1 um each).
-The driver now takes both latch nodes high in power-down. A footer M21 of
-0.5 um under the latch nmos opens the latch pair, and the pull-ups M22 and M23
-take q and qb high, so both output pmos are off and each static header M13 or
-M17 sits in series with one of them. An inverter M24 and M25 makes pdb for the
-footer and the pull-ups. The headers are 20 um at 0.26 um, which leak a third
-as much per unit of drive as 18 um at 0.13 um, and the first stage's header M1
-is 4 um at 0.4 um. The latch pmos M9 and M11 are 1 um at 0.15 um and the latch
-nmos M10 and M12 are 1.2 um at 0.13 um, so Wp/Wn is 0.83 and the pmos has 0.72
-of the nmos's W/L. In the clock buffer the last stage's pmos is 90 um at
-0.15 um, which drives like 80 um at 0.13 um and leaks 151 nA instead of 259 nA
-alone off at ff_hot, and M6 grew from 10 to 12 um to drive its larger gate.
-
-The table gives ``signoff sim signoff/dac.toml driver --corner X`` on the new
-sizes (schematic leaves, extracted array).
-
 .. list-table::
    :header-rows: 1
 
@@ -908,6 +887,66 @@ an ammeter) gives 47.6, 40.0 and 25.5 uA for the 1-, 2- and 4-unit cells,
 0.798 V. The cost and the benches that the sinks could move are in the table.
 "Without" is a scratch copy with the gates of the three sinks on vss.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, command
+     - Without the sinks
+     - With the sinks
+   * - Row ``active_power``, ``signoff sim signoff/dac.toml power --corner tt``
+     - 3.009 mW
+     - 3.145 mW
+   * - Row ``pd_current``, same run
+     - 0.264 uA
+     - 0.270 uA
+   * - Row ``wake_fast``, ``signoff sim signoff/dac.toml wake --corner ff_hot``
+     - 347.3 ns
+     - 347.3 ns
+
+The vdda current rises by 113.4 uA, the sinks' whole current, and the active
+power by 0.136 mW (4.5 %), within the 6 mW row. The sinks' gates do not move
+the wake, which misses its 300 ns stretch row with or without them.
+
+Sinks of half the width (2.065, 1.77 and 1.18 um, scratch copy) draw 53.0 uA
+with dn at 0.827 V, but ``signoff sim signoff/dac.toml sfdr --corner ss_cold
+--samples 5 -j 2`` then gives 5.70 to 10.19 ps, which misses the row by
+0.19 ps (5.06 to 9.11 ps with the full sinks). The full sinks are kept.
+
+The whole-core sweep of ``signoff sim signoff/dac.toml static_check --corner
+tt`` converges at every code, with dynamic gmin stepping completing as before,
+and takes 23,277 Newton iterations against 23,487 with the previous drawing
+and switch cells. Row ``static_methods`` is met with 0.0079 LSB at sample 1
+(0.00002 LSB before). That difference lies at code 192 alone, 6 uV of the
+differential output, and every other code agrees within 0.00002 LSB.
+
+Driver leakage in power-down and the latch ratio
+------------------------------------------------
+
+In power-down one 18 um header of each latch driver sat in series with an
+output pmos that was on, so it was the only off device in its path and leaked
+61 nA at ff_hot, and the latch pmos were as wide as the latch nmos (1 um each).
+The driver now takes both latch nodes high in power-down. A footer M21 of
+0.5 um under the latch nmos opens the latch pair, and the pull-ups M22 and M23
+take q and qb high, so both output pmos are off and each static header M13 or
+M17 sits in series with one of them. An inverter M24 and M25 makes pdb for the
+footer and the pull-ups. The headers are 20 um at 0.26 um, which leak a third
+as much per unit of drive as 18 um at 0.13 um, and the first stage's header M1
+is 4 um at 0.4 um. The latch pmos M9 and M11 are 1 um at 0.15 um and the latch
+nmos M10 and M12 are 1.2 um at 0.13 um, so Wp/Wn is 0.83 and the pmos has 0.72
+of the nmos's W/L. In the clock buffer the last stage's pmos is 90 um at
+0.15 um, which drives like 80 um at 0.13 um and leaks 151 nA instead of 259 nA
+alone off at ff_hot, and M6 grew from 10 to 12 um to drive its larger gate.
+
+The table gives ``signoff sim signoff/dac.toml driver --corner X`` on the new
+sizes (schematic leaves, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
    * - clk pin edge to crossing
      - 0.337 ns
      - 0.430 ns
@@ -952,106 +991,6 @@ shares and the pins' current differ by more than 0.01 uA. The table gives
 
 .. list-table::
    :header-rows: 1
-
-   * - Figure, command
-     - Without the sinks
-     - With the sinks
-   * - Row ``active_power``, ``signoff sim signoff/dac.toml power --corner tt``
-     - 3.009 mW
-     - 3.145 mW
-   * - Row ``pd_current``, same run
-     - 0.264 uA
-     - 0.270 uA
-   * - Row ``wake_fast``, ``signoff sim signoff/dac.toml wake --corner ff_hot``
-     - 347.3 ns
-     - 347.3 ns
-
-The vdda current rises by 113.4 uA, the sinks' whole current, and the active
-power by 0.136 mW (4.5 %), within the 6 mW row. The sinks' gates do not move
-the wake, which misses its 300 ns stretch row with or without them.
-
-Sinks of half the width (2.065, 1.77 and 1.18 um, scratch copy) draw 53.0 uA
-with dn at 0.827 V, but ``signoff sim signoff/dac.toml sfdr --corner ss_cold
---samples 5 -j 2`` then gives 5.70 to 10.19 ps, which misses the row by
-0.19 ps (5.06 to 9.11 ps with the full sinks). The full sinks are kept.
-
-The whole-core sweep of ``signoff sim signoff/dac.toml static_check --corner
-tt`` converges at every code, with dynamic gmin stepping completing as before,
-and takes 23,277 Newton iterations against 23,487 with the previous drawing
-and switch cells. Row ``static_methods`` is met with 0.0079 LSB at sample 1
-(0.00002 LSB before). That difference lies at code 192 alone, 6 uV of the
-differential output, and every other code agrees within 0.00002 LSB.
-
-CI budget at 500,000 iterations
--------------------------------
-
-The clean-clone CI run before this change took 616,469 iterations against a
-budget of 500,000, of which 15,000 are kept for the drawn core's step. The
-changes below were each tried on a deck that ``signoff sim`` had assembled
-(schematic leaves with the extracted array, no mismatch), run by hand with
-ngspice in a scratch folder, and compared reading by reading.
-
-The planted column swap ran the sfdr bench's 15 fits and tones at every
-corner, 52,549 iterations, to fail a row it misses by a few dB. It now fails
-``sfdr_nominal``, a project row of the model's own at tt without mismatch
-(SFDR 50 dBc or more), which costs one fit and one tone. The clean design gives
-63.29 dBc there in 2,555 iterations, the swapped copy 43.07 dBc in 2,509.
-
-.. list-table:: Step limit of 1 ns on the whole-macro decks
-   :header-rows: 1
-
-   * - Deck and corner
-     - Iterations before
-     - Iterations after
-     - Figure before and after
-   * - function, tt
-     - 17,037
-     - 15,306
-     - worst error 0.0168 and 0.0215 LSB
-   * - function, ss_cold
-     - 17,607
-     - 16,150
-     - worst error 0.0196 and 0.0145 LSB
-   * - function, ff_hot
-     - 16,235
-     - 14,785
-     - worst error 0.0157 and 0.0145 LSB
-   * - agree ramp, tt
-     - 18,594
-     - 16,679
-     - period means within 0.0002 LSB
-   * - agree ramp, ss_cold
-     - 19,368
-     - 17,686
-     - period means within 0.0002 LSB
-   * - agree ramp, ff_hot
-     - 19,046
-     - 17,052
-     - period means within 0.0002 LSB
-
-The function deck also runs at a voltage tolerance of 10 uV and a current
-tolerance of 0.1 nA. Its single readings moved by up to 0.0144 LSB (ss_cold),
-but its gating figure, the worst error, moved by 0.0051 LSB at most. The
-agreement ramp's readings moved by up to 0.0076 LSB.
-
-Attempts not kept:
-
-1. The step deck with the same 1 ns limit took 5,112 instead of 5,421
-   iterations at tt, but the settling time moved from 1.197 to 1.225 ns, more
-   than 10 ps, so the step deck keeps its own settings.
-2. ``trtol=20``, ``itl4`` of 5 or 20 and a limit of 2.5 ns saved nothing
-   more on the function deck.
-3. A smooth (tanh) clock without breakpoints gave fewer time points but more
-   iterations (13,054 against 11,687 on a deck at a constant code). The
-   clock edges alone take about 74 % of a transient's iterations, with 55 to
-   60 time points within 0.5 ns of each edge.
-4. The whole-core sweep of static_check needs dynamic gmin stepping at 36 of
-   its 37 code steps, and each stepping restarts from zero (10,991 iterations
-   for tt sample 1). ``itl2=10`` with ``gminfactor=100`` took 7,579 with equal
-   results, but small changes of either (``itl2=20``, ``gminfactor`` of 30 or
-   1000, ``itl2=5``) gave 11,075 to 14,519 or fell back to source stepping,
-   so it is too fragile to keep. ``gminsteps=4`` took 25,705 with failed
-   points, and a ``gshunt`` of 1e-10 moved the results by 0.03 LSB.
 
    * - Share at ff_hot
      - ``power``
@@ -1170,3 +1109,74 @@ device, gate at its source). An sg13_lv pmos of 1 um leaks 4.07 nA at 0.13 um,
 of 1 um leaks 1.82 nA at 0.13 um and 8.17 nA at 0.26 um, and one of 6 um leaks
 17.5 nA at 0.13 um, 90.5 nA at 0.3 um and 116 nA at 0.5 um, so no nmos here is
 made longer for leakage.
+
+CI budget at 500,000 iterations
+-------------------------------
+
+The clean-clone CI run before this change took 616,469 iterations against a
+budget of 500,000, of which 15,000 are kept for the drawn core's step. The
+changes below were each tried on a deck that ``signoff sim`` had assembled
+(schematic leaves with the extracted array, no mismatch), run by hand with
+ngspice in a scratch folder, and compared reading by reading.
+
+The planted column swap ran the sfdr bench's 15 fits and tones at every
+corner, 52,549 iterations, to fail a row it misses by a few dB. It now fails
+``sfdr_nominal``, a project row of the model's own at tt without mismatch
+(SFDR 50 dBc or more), which costs one fit and one tone. The clean design gives
+63.29 dBc there in 2,555 iterations, the swapped copy 43.07 dBc in 2,509.
+
+.. list-table:: Step limit of 1 ns on the whole-macro decks
+   :header-rows: 1
+
+   * - Deck and corner
+     - Iterations before
+     - Iterations after
+     - Figure before and after
+   * - function, tt
+     - 17,037
+     - 15,306
+     - worst error 0.0168 and 0.0215 LSB
+   * - function, ss_cold
+     - 17,607
+     - 16,150
+     - worst error 0.0196 and 0.0145 LSB
+   * - function, ff_hot
+     - 16,235
+     - 14,785
+     - worst error 0.0157 and 0.0145 LSB
+   * - agree ramp, tt
+     - 18,594
+     - 16,679
+     - period means within 0.0002 LSB
+   * - agree ramp, ss_cold
+     - 19,368
+     - 17,686
+     - period means within 0.0002 LSB
+   * - agree ramp, ff_hot
+     - 19,046
+     - 17,052
+     - period means within 0.0002 LSB
+
+The function deck also runs at a voltage tolerance of 10 uV and a current
+tolerance of 0.1 nA. Its single readings moved by up to 0.0144 LSB (ss_cold),
+but its gating figure, the worst error, moved by 0.0051 LSB at most. The
+agreement ramp's readings moved by up to 0.0076 LSB.
+
+Attempts not kept:
+
+1. The step deck with the same 1 ns limit took 5,112 instead of 5,421
+   iterations at tt, but the settling time moved from 1.197 to 1.225 ns, more
+   than 10 ps, so the step deck keeps its own settings.
+2. ``trtol=20``, ``itl4`` of 5 or 20 and a limit of 2.5 ns saved nothing
+   more on the function deck.
+3. A smooth (tanh) clock without breakpoints gave fewer time points but more
+   iterations (13,054 against 11,687 on a deck at a constant code). The
+   clock edges alone take about 74 % of a transient's iterations, with 55 to
+   60 time points within 0.5 ns of each edge.
+4. The whole-core sweep of static_check needs dynamic gmin stepping at 36 of
+   its 37 code steps, and each stepping restarts from zero (10,991 iterations
+   for tt sample 1). ``itl2=10`` with ``gminfactor=100`` took 7,579 with equal
+   results, but small changes of either (``itl2=20``, ``gminfactor`` of 30 or
+   1000, ``itl2=5``) gave 11,075 to 14,519 or fell back to source stepping,
+   so it is too fragile to keep. ``gminsteps=4`` took 25,705 with failed
+   points, and a ``gshunt`` of 1e-10 moved the results by 0.03 LSB.
