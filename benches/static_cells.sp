@@ -30,7 +30,9 @@ vdrop vdda out 0
 
 .control
 set num_threads=1
-option klu noopiter
+
+* gmin steps of a third, as in the whole-core sweep
+option klu noopiter gminfactor=3
 
 * save the load and switch currents
 save v(out) i(v.xdut.vloadp) i(v.xdut.vloadn)

@@ -80,4 +80,4 @@ def test_over_budget_is_reported(tmp_path, capsys):
     write_log(tmp_path / "dac/spec/agree/tt/run.log", "Total elapsed time (seconds) = 6000",
               "Total iterations = 600000")
     assert cputime.main([str(tmp_path)]) == 0
-    assert "over the budget by 50000 iterations" in capsys.readouterr().out
+    assert "over the budget by 100000 iterations" in capsys.readouterr().out

@@ -53,7 +53,8 @@ def test_power_core_meters_every_block():
     assert re.search(r"(?m)^xclk clk pd en clkd vdda_clkbuf vss dac_clkbuf$", core)
     assert re.search(r"(?m)^xbias iref_bias pd vbn vcas vdda_bias vss dac_bias$", core)
     assert re.search(r"(?m)^xload outp outn vdda_array vss dac_load$", core)
-    assert len(re.findall(r"(?m)^xslice\d+ .* vdda_drivers vss dac_slice\d$", core)) == CELLS
+    assert len(re.findall(r"(?m)^xslice\d+ .* vdda_drivers vss dac_slice8$", core)) == CELLS - 3
+    assert len(re.findall(r"(?m)^xslice\d+ .* vdda_drivers vss vbn dac_slice[421]$", core)) == 3
 
 
 # Resistor stand-ins with unequal currents, one value a block
@@ -63,11 +64,11 @@ rleak vdda vss 1meg
 .ends dac_latch
 .subckt dac_switch cn gp gn outp outn vss
 .ends dac_switch
-.subckt dac_switch4 cn gp gn outp outn vss
+.subckt dac_switch4 cn gp gn outp outn vdda vbn vss
 .ends dac_switch4
-.subckt dac_switch2 cn gp gn outp outn vss
+.subckt dac_switch2 cn gp gn outp outn vdda vbn vss
 .ends dac_switch2
-.subckt dac_switch1 cn gp gn outp outn vss
+.subckt dac_switch1 cn gp gn outp outn vdda vbn vss
 .ends dac_switch1
 .subckt dac_clkbuf clk pd en clkd vdda vss
 rleak vdda vss 2meg
