@@ -31,7 +31,7 @@ vholdn out outn 0
 
 .control
 set num_threads=1
-option klu noopiter method=trap reltol=2e-3
+option klu noopiter gminfactor=3 method=trap reltol=2e-3
 
 * save the switch currents
 save v(clk)
