@@ -28,16 +28,16 @@ write wake_ref.raw v(clk) v(outp) v(outn) v(xdut.xcore.vbn)
 rusage totiter
 
 * wake from power-down, which starts settled from the operating point
-* The record ends 570 ns after release, so the wake of about 330 ns at ff_hot has
-* settled before the last 100 ns, over which the drift is judged. A slower wake
-* fails, either outside the band at the end or drifting.
+* The record ends 250 ns after release, so the wake of at most about 90 ns has
+* settled before the last 100 ns, over which the drift is judged. A wake much
+* slower than 150 ns fails, either outside the band at the end or drifting.
 * reset drops the options given before it, so they are given again.
 alterparam asleep=1
 reset
 option method=trap reltol=2e-3 chgtol=1e-13
-save v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.xbias.kick)
+save v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.vcas) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pg)
 tran 200p $&pattern_wake_stop
-write wake.raw v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.xbias.kick)
+write wake.raw v(clk) v(outp) v(outn) v(pd) v(xdut.xcore.vbn) v(xdut.xcore.vcas) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pg)
 rusage
 rusage totiter
 .endc

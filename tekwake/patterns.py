@@ -55,7 +55,7 @@ IDLE_SPAN = 20e-9
 
 # Wake bench, release of pd and the record after it
 RELEASE = 30e-9
-WAKE_RECORD = 570e-9
+WAKE_RECORD = 250e-9
 
 # Common node of the step bench, read this long before the rising update
 SETTLED_LEAD = 0.5e-9

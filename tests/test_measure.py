@@ -454,4 +454,4 @@ def test_committed_decks_take_their_stop_from_the_generator():
     wake = patterns.timing("wake_ref")
     stops = [post.spice_number(tokens[1]) for tokens in post.analyses(ROOT / "benches/wake.sp", "tran")]
     assert stops == [pytest.approx(wake["stop"]), pytest.approx(wake["wake_stop"])]
-    assert wake["wake_stop"] == pytest.approx(600e-9)
+    assert wake["wake_stop"] == pytest.approx(280e-9)
