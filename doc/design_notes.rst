@@ -374,6 +374,173 @@ the 0.1 LSB drift limit, so a wake much slower than 200 ns at ff_hot now fails
 the bench instead of being judged. The three corners took 61,103 iterations in
 all: 2,553 and 17,430 at tt, 2,415 and 17,432 at ff_hot and 2,752 and 18,521 at ss_cold.
 
+Wake boost ended on iref, with one DC state
+-------------------------------------------
+
+The bias ends its wake boost on iref again, brings vcas up during the boost,
+keeps pg inside the supply, and has a single DC state. In power-down M48 joins
+det to the iref pin, which rises to the supply, and M63 charges arm. At the
+release kick, the NAND of det and pdb, falls and M47 drives vbn. M58 drives
+vcas through the header M49 into the short load M60, and M66 with M62 pull pg
+weakly toward vcas. iref flows into det until the detector sources M40, M41,
+M70 to M75 and M79, eight and a third units, sink it, which is when vbn reaches
+its final value. det then falls, kick rises and M47 tapers off, and run, the
+AOI of pd, det and arm, closes the iref switch M20, M21 and opens M48 at the
+same moment. run also discharges arm through M67, so the boost cannot start
+again before the next power-down, and M42 pulls det up weakly from then on.
+
+The DC state is single because no device charges arm while pd is low, and M64
+discharges it once vbn is up. In every DC solution arm is low, run equals pdb,
+the iref switch is closed and M48 open, so det is set by the detector against
+M42 alone. det and arm are both high before pd falls, so run cannot pulse at
+the release.
+
+The wake bench gives these figures on the schematic with the extracted array,
+one run each of the committed bench with its 250 ns record (``signoff sim
+signoff/dac.toml wake --corner X``). The boost ends where kick rises through
+mid-supply, and vcas is read there and at the end of the record from the same
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``wake.wake_ns``
+     - ``wake.vbn_boost_mv``
+     - Boost ends after release
+     - vcas at the end of the boost, from its final level
+     - ``wake.drift_lsb``
+     - Iterations, reference and wake run
+   * - tt
+     - 57.3 ns
+     - +2.34 mV
+     - 53.1 ns
+     - -5.6 mV
+     - 0.012
+     - 2,860 and 12,405
+   * - ss_cold
+     - 82.3 ns
+     - +2.93 mV
+     - 57.3 ns
+     - +0.1 mV
+     - 0.032
+     - 2,806 and 12,189
+   * - ff_hot
+     - 52.3 ns
+     - +2.71 mV
+     - 47.6 ns
+     - +4.6 mV
+     - 0.038
+     - 2,722 and 12,343
+
+After the release pg stays below vdda at tt and ss_cold. At ff_hot it passes
+vdda by 1.1 mV for 34 ps at the first clock edge, where the outputs kick above
+vdda, inside the 2.5 mV that the transient's reltol allows there.
+
+The three corners take 45,325 iterations. With the former 570 ns record this
+bias, M79 then 0.8 um wide, took 2,722 and 26,380 at ff_hot and 2,806 and
+26,654 at ss_cold. The
+record now ends 250 ns after release (``WAKE_RECORD`` in tekwake/patterns.py),
+so the drift window runs from 150 to 250 ns after release, after the slowest
+wake, and the drift stays below 0.04 LSB against the 0.1 LSB limit. A tmax of
+1 ns on the wake run was tried at ff_hot on the committed deck in a scratch
+run. It cut the wake run to 10,723 iterations but moved ``wake_ns`` from 52.3
+to 77.3 ns, ``vbn_boost_mv`` from +2.71 to +1.65 mV and the drift from 0.038
+to 0.143 LSB, which fails the bench, so it was not kept.
+
+Every mismatch sample of the array changed with this bias, because the kit
+draws mismatch in netlist order and the bias, which comes first, has 28 more
+devices. The former bias padded with 28 unconnected devices gives the same INL
+and DNL as the new one, sample by sample, so the former figures below come
+from scratch runs of the same decks with that padded bias. The new figures
+come from ``signoff sim signoff/dac.toml static --corner X``, ``sfdr --corner
+tt`` and ``static_check --corner X --samples 0``. The order of a netlist alone
+moves these counts by up to 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Iterations
+     - This bias
+     - Former bias
+   * - static at tt, 20 runs
+     - 12,588
+     - 11,123
+   * - static at ss_cold, 20 runs
+     - 10,420
+     - 10,891
+   * - static at ff_hot, 20 runs
+     - 9,924
+     - 10,388
+   * - sfdr fit at tt, samples 1 to 5
+     - 3,141, 3,176, 3,259, 3,027 and 2,902
+     - 2,940 and 2,701 for samples 1 and 2
+   * - static_check whole-core sweep at tt, nominal
+     - 9,977
+     - 9,536
+   * - static_check whole-core sweep at ss_cold and ff_hot, nominal
+     - 10,295 and 5,933
+     - not run
+
+Every gmin stepping of the three whole-core sweeps completed, and none fell
+back to source stepping. At tt the sweep prints six singular-matrix warnings at
+code steps, as many as with the former bias.
+
+The iref switch M20 is now 12 um by 0.13 um. A one-device run at ff_hot, with
+1.26 V across the off device, gives 17.5 nA for a 6 um sg13_lv NMOS at 0.13 um,
+51 nA at 0.2 um, 90 nA at 0.3 um and 116 nA at 0.5 um, and 46 nA for 12 um at
+0.13 um. 12 um keeps the switch's drop at ss_cold at 100 mV, where 6 um at
+0.13 um drops 214 mV and the former 6 um at 0.3 um 77 mV (bias-alone operating
+points). A 6 um PMOS leaks 19 nA at 0.13 um and 2.4 nA at 0.3 um, so M21 keeps
+0.3 um. The power bench at ff_hot gives ``power.pd_ua`` 4.23 uA (``signoff sim
+signoff/dac.toml power --corner ff_hot``), of which 0.147 uA enters the iref
+pin. A bias-alone operating point in power-down at ff_hot puts the bias at
+0.24 uA, 0.092 uA from vdda and 0.147 uA from the iref pin, against 0.15 uA for
+the former bias. The preset det lets the detector's eight and a third units
+leak, and the shorter M20 saves 44 nA of it.
+
+These attempts failed first. The first three ran on the wake bench's deck or on
+operating points of the bias alone. The others ran in a scratch deck of the
+bias with the array lumped into one source, cascode and switch per output, both
+loads and 2 pF per output, which gives vbn at the end of the boost within
+1 mV of the wake bench but reads the settling up to three times too short at
+ff_hot.
+
+- det's own pull-up alone, with the former boost logic. The reference run of
+  the wake bench at ff_hot started from a second DC state, with kick at 0.54 V,
+  the iref switch open and vbn at 422 mV instead of 475 mV, and the bench
+  refused its 147 mV span. With kick partly low, M47 feeds vbn in a linear loop
+  that the detector closes, and a pull-up on det does not remove that state.
+- M48 switched with the iref switch instead of with kick. The bias-alone
+  operating point found the same kind of state at ff_hot and ss_cold.
+- The redesign found uncommitted in the worktree, with arm, seven copies of M13
+  as the vcas load and run as a NOR of pd and boost. It has one DC state, and
+  the wake bench with the 570 ns record gave 62 ns at tt, 157 ns at ss_cold and
+  177 ns at ff_hot. Its boosted vcas was 0.77 V at ss_cold, 0.81 V at tt and
+  0.87 V at ff_hot, the opposite order to the final vcas, which runs from
+  0.790 V at ss_cold to 0.740 V at ff_hot, so vcas fell about 130 mV after the
+  boost at ff_hot. Its run also pulsed high at the release before boost rose,
+  and kick bounced back to 0.41 V at ff_hot.
+- A replica unit source mirrored into vcas. The replica carries no current
+  until vbn passes its threshold, so vcas stayed near 0 V for 30 ns and ended
+  the boost 170 mV short.
+- M61 switched by arm. arm takes 2 ns to discharge after the boost, and M60
+  pulled vcas 95 mV low in that time.
+- kick as a NAND of pdb and runb, so that M47 stops sharply with run. vbn ended
+  the boost 7 to 13 mV high, because M47 ran at full strength through the
+  logic delay. The NAND of det tapers M47 while det falls.
+- M58 switched by run. run creeps up as det falls and tapered M58 while M60
+  still loaded vcas, so vcas fell 45 mV at tt, to 26 mV below its final level.
+  handover, run delayed by two inverters, switches M58 as sharply as runb
+  switches M61.
+- pg without M62 rose to 1.59 V at tt, because M10's gate couples vbn's rise
+  into pg and M11 cannot pull pg down above vdda. An M62 of 1 um tied pg to
+  vcas, about 130 mV above its final level at tt and 220 mV at ss_cold, and
+  vcas dipped 88 mV after the boost at ss_cold. M62 of 0.3 um by 2 um holds pg inside
+  the supply and leaves it near the level that M11 sets.
+- M20 of 12 um in two fingers leaks 35 nA, but its narrow fingers drop 170 mV
+  at ss_cold.
+
 Fit refused the planted column swap
 -----------------------------------
 
