@@ -40,11 +40,19 @@ def seconds(path):
 
 
 def iterations(path):
-    """The Newton iterations of one run, which ngspice counts over all its analyses"""
-    found = ITERATIONS.findall(Path(path).read_text(errors="replace"))
-    if not found:
-        raise CpuTimeError(f"{path} prints no iteration count")
-    return int(found[-1])
+    """The Newton iterations of one run: the last count of each circuit that ngspice loaded"""
+    text = Path(path).read_text(errors="replace")
+    starts = [match.start() for match in CIRCUIT.finditer(text)]
+    if not starts:
+        raise CpuTimeError(f"{path} loads no circuit")
+    total = 0
+    # reset loads the circuit again and restarts ngspice's count
+    for number, (start, end) in enumerate(zip(starts, starts[1:] + [len(text)]), 1):
+        found = ITERATIONS.findall(text[start:end])
+        if not found:
+            raise CpuTimeError(f"{path} prints no iteration count for circuit {number}")
+        total += int(found[-1])
+    return total
 
 
 def bench_key(folder, path):

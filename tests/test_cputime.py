@@ -33,6 +33,21 @@ def test_last_value_of_a_log_counts(tmp_path):
     assert cputime.iterations(tmp_path / "run.log") == 1200
 
 
+# A reset loads the circuit again and starts a new count
+def test_counts_of_each_loaded_circuit_add(tmp_path):
+    write_log(tmp_path / "run.log", "Total iterations = 300", "Total iterations = 2800",
+              "Circuit: * bench", "Total iterations = 900", "Total iterations = 12100",
+              "Total elapsed time (seconds) = 25")
+    assert cputime.iterations(tmp_path / "run.log") == 14900
+
+
+def test_circuit_without_its_count_fails(tmp_path):
+    write_log(tmp_path / "run.log", "Total iterations = 2800", "Circuit: * bench",
+              "Total elapsed time (seconds) = 25")
+    with pytest.raises(cputime.CpuTimeError, match="circuit 2"):
+        cputime.iterations(tmp_path / "run.log")
+
+
 # A run without its time or its count fails
 def test_log_without_rusage_fails(tmp_path, capsys):
     write_log(tmp_path / "dac/spec/wake/tt/run.log", "Total iterations = 5")
