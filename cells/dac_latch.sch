@@ -108,13 +108,13 @@ N 1740 -200 1740 -70 {}
 N 1740 -70 1740 60 {}
 N 1740 -200 1780 -200 {}
 N 1740 60 1780 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -320 0 0 {name=M13 l=0.18u w=19u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 60 0 0 {name=M15 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {static pd header, 0.26 um long for a third} 2330 -364 0 0 0.2 0.2 {}
-T {of the leakage per drive; in power-down it} 2330 -350 0 0 0.2 0.2 {}
-T {is in series with an off M14, 6 nA at ff_hot} 2330 -336 0 0 0.2 0.2 {}
+T {static pd header, 0.18 um long; 0.26 um leaked} 2330 -364 0 0 0.2 0.2 {}
+T {less but slowed the gate rise; in power-down it} 2330 -350 0 0 0.2 0.2 {}
+T {is in series with an off M14} 2330 -336 0 0 0.2 0.2 {}
 T {strong pull-up: gate rises} 2330 -230 0 0 0.2 0.2 {}
 T {fast on 60 fF} 2330 -216 0 0 0.2 0.2 {}
 T {weak pull-down, four times the} 2240 86 0 0 0.2 0.2 {}
@@ -146,7 +146,7 @@ N 2160 -380 2160 -320 {}
 N 2160 -320 2180 -320 {}
 N 2460 310 2460 60 {}
 N 2460 60 2480 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=M17 l=0.18u w=19u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=M19 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -177,10 +177,10 @@ N 2760 -380 2760 -320 {}
 N 2760 -320 2780 -320 {}
 N 3060 310 3060 60 {}
 N 3060 60 3080 60 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pd footer: lets the pull-ups take} 1660 170 0 0 0.2 0.2 {}
-T {q and qb high in power-down; 0.5 um} 1660 184 0 0 0.2 0.2 {}
-T {barely slows the latch, 0.8 nA at ff_hot} 1660 198 0 0 0.2 0.2 {}
+T {q and qb high in power-down; 2 um, as} 1660 184 0 0 0.2 0.2 {}
+T {0.5 um spread the latch timing} 1660 198 0 0 0.2 0.2 {}
 N 1620 130 1620 170 {}
 N 1620 200 1620 230 {}
 N 1620 230 1620 250 {}

@@ -1277,6 +1277,38 @@ of 1 um leaks 1.82 nA at 0.13 um and 8.17 nA at 0.26 um, and one of 6 um leaks
 17.5 nA at 0.13 um, 90.5 nA at 0.3 um and 116 nA at 0.5 um, so no nmos here is
 made longer for leakage.
 
+Header length against cell skew
+-------------------------------
+
+The figures of the note above are for headers of 20 um at 0.26 um and a
+0.5 um footer. With the new bias, that driver missed row ``cell_skew`` at
+ss_cold, 10.42 ps on sample 4 of ``signoff sim signoff/dac.toml sfdr --corner
+ss_cold`` (model fitted to the schematic leaves with the extracted array),
+because the long headers slow the switch gates' rise, so the same mismatch
+spreads the instants further. On the former bias's draws, a 2 um footer alone
+took sample 2 from 10.96 to 10.43 ps, and the former 0.4 um first-stage
+header gave 10.98 ps. The same ss_cold run with the new bias gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Headers, footer
+     - Skew, 5 samples
+     - Power-down current at ff_hot
+   * - 20 um at 0.26 um, 0.5 um
+     - 6.75 to 10.42 ps
+     - 2.38 uA, the former bias
+   * - 19 um at 0.18 um, 2 um
+     - 6.02 to 9.86 ps
+     - 2.76 uA, 1.08 uA of it in the drivers
+   * - 18 um at 0.13 um, 2 um
+     - 5.50 to 9.53 ps
+     - 2.88 uA, the former bias, 1.28 uA in the drivers
+
+The driver keeps 0.18 um headers and the 2 um footer, about 32 nA a driver at
+ff_hot, so power-down stays above the 2.5 uA aim. The same driver gave 3.82 to
+5.74 ps at tt and 3.49 to 5.53 ps at ff_hot.
+
 CI budget at 500,000 iterations
 -------------------------------
 

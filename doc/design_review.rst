@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and a second set of cases was raised later against
-the same plan. Cases R4 to R18 were found by reading the landed netlists,
+the same plan. Cases R4 to R26 were found by reading the landed netlists,
 benches, layout and waveforms of each landing, and cases P1 to P6 by a review
 of the plan for the drawn core before it was drawn. Each finding below is a
 case that broke the plan, the fix that the design carries, and the test or run
@@ -263,6 +263,81 @@ that covers it. A finding whose cover is still missing is listed in
        method, the fits, the model benches and ``make size``, and reads
        printed values. ``tekwake/static.py`` keeps the transfer method.
      - ``tests/test_ngspice.py``.
+   * - R19
+     - One pd header of each latch driver sat in series with an output pmos
+       that was on, so it was the only off device in its path, and the 34 of
+       them leaked 2.10 uA of the 4.14 uA of power-down current at ff_hot.
+     - Serious
+     - In power-down a footer opens the latch pair and two pull-ups take both
+       latch nodes high, so each output pmos is off in series with its
+       header. The headers are 20 um at 0.26 um, and the clock buffer's last
+       stage is 90 um at 0.15 um (``doc/design_notes.rst``, Driver leakage in
+       power-down and the latch ratio).
+     - Row ``pd_current`` at ff_hot and the per-block shares that the power
+       and pdsplit benches print (``tests/test_ngspice.py``).
+   * - R20
+     - Longer sg13_lv nmos leak more at ff_hot, so the iref switch's length,
+       chosen to cut leakage, raised it.
+     - Minor
+     - Lengths for leakage come from one-device runs at ff_hot, given in the
+       design notes, and the iref switch is sized from them.
+     - The bias share of the power bench.
+   * - R21
+     - The latch's cross-coupled pmos were as wide as its nmos, against the
+       specification's technique.
+     - Serious
+     - The latch pmos are 1 um and the latch nmos 1.2 um (Wp/Wn 0.83), with
+       the switch-gate crossing at 95 % of vdda or higher.
+     - ``tests/test_leaves.py`` (the committed latch netlist) and the driver
+       bench's ``vcross_low`` and ``delay_ns``.
+   * - R22
+     - The wake boost ended on a fixed detector load, with vbn 119 to 171 mV
+       short and vcas at a third of its final value at ff_hot, because pg was
+       driven above vdda; the boost that ended on iref had two DC states.
+     - Serious
+     - The boost ends when eight and a third detector units sink iref, vcas
+       is boosted into a short load beside vbn, pg is held weakly inside the
+       supply, and a node charged only in power-down arms the boost, so that
+       every DC solution has the boost off and det is set against its own
+       pull-up (``doc/design_notes.rst``, Wake boost ended on iref, with one
+       DC state).
+     - Row ``wake_fast`` at every corner, ``wake.vbn_boost_mv``, and the
+       iterations of the static, static_check and fit runs that ``.ci/run``
+       prints.
+   * - R23
+     - Most of the 1-unit cell's 51 fF of common-node coupling went to the
+       2-unit cell's node, and no binary bus was cut, although the design
+       notes said they were.
+     - Serious
+     - The 1- and 2-unit cells sit at the array's edge beside their taps and
+       each binary bus ends at its last track. The notes are corrected.
+     - Row ``cell_skew``, row ``array_inl``, and the table of cell-node
+       capacitance per unit in ``doc/layout.rst``.
+   * - R24
+     - The full-scale step moves the idle output 119 mV the wrong way first,
+       from the gate charge of the switches that turn on.
+     - Minor
+     - The datasheet will give the glitch impulse of the major carry and of
+       the full-scale step, which belongs to the drawn core, not built yet.
+     - ``step.kick_mv`` now, and ``drawn_core`` in ``signoff/pending``.
+   * - R25
+     - The skew budget's lines added up to 12 ps against the 10 ps row.
+     - Serious
+     - Lines of 2, 4, 2 and 2 ps. The binary switch pairs have eight fingers
+       like the unary pair, and their gate loads are replica pairs of the
+       missing width with a sink on vbn, so that they follow a real pair's
+       charge curve.
+     - Row ``cell_skew``.
+   * - R26
+     - CI at 550,000 iterations does not fit 2 cores of a machine that takes
+       24 ms an iteration.
+     - Serious
+     - The budget is 500,000 iterations with 15,000 kept for the drawn core's
+       step. The model fault fails a one-run row, the whole-macro decks take a
+       1 ns step limit, the DC decks step gmin by a third, and the wake record
+       is shorter (``doc/design_notes.rst``, CI budget at 500,000 iterations).
+     - The iterations that ``.ci/run`` prints for every bench
+       (``tekwake/cputime.py``).
    * - P1
      - A macro configuration that takes the whole dac_core from its layout
        cannot meter its cells.
