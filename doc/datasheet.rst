@@ -96,8 +96,9 @@ pulls both gates of every switch pair low, so every unit leaks through three
 off devices in series. The decoder's clock comes from the clock buffer, so the
 decoder holds its last code in power-down and takes new codes after the
 release. To wake the macro, lower pd with clk running and the code at the level
-you want first. A boost charges vbn until the bias detector sees its current, and iref
-then brings it to its final level. The outputs are within 0.5 LSB of their
+you want first. A boost charges vbn and vcas until eight and a third detector
+units sink iref, which ends it within 3 mV of vbn's final value, and iref then
+holds both. The outputs are within 0.5 LSB of their
 settled mid-scale level after the wake-up time in the table below, so you can
 start transmitting 1 us after pd falls at every corner.
 
@@ -117,13 +118,16 @@ run.
 
 .. include:: datasheet/electrical.rst
 
-Every row holds except the spread of the switching instants, which the
-binary cells set. The 1-unit cell switches about 100 ps after the unary cells,
-because its common node couples 51 fF to the unary common nodes in the drawn
-array for 7.8 uA of current. The SFDR still holds with more than 9 dB of
-margin. The wake-up stretch goal of 300 ns is met at tt and ss_cold and missed
-at ff_hot. The output kick above vdda during a full-scale step takes the
-outputs up to 1.38 V at ff_hot, which the pin table gives.
+Every row holds at every corner. The spread of the cells' switching instants
+comes closest, 9.86 ps against 10 ps at ss_cold, where the 1-unit cell's
+instant follows its own current over mismatch. The output kick above vdda
+during a full-scale step takes the outputs up to 1.38 V at ff_hot, which the
+pin table gives.
+
+In power-down at ff_hot the 34 latch drivers take 1.08 uA, the clock buffer
+0.25 uA, the array with its loads 1.19 uA, the bias 0.09 uA and the iref pin
+0.15 uA, from ammeters in the power bench's copy of the core. The drivers'
+share includes the replica pairs of the binary switch cells.
 
 Noise
 -----

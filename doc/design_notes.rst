@@ -1379,3 +1379,28 @@ Attempts not kept:
    1000, ``itl2=5``) gave 11,075 to 14,519 or fell back to source stepping,
    so it is too fragile to keep. ``gminsteps=4`` took 25,705 with failed
    points, and a ``gshunt`` of 1e-10 moved the results by 0.03 LSB.
+
+Later changes, each tried on decks that ``signoff sim`` had assembled, run by
+hand:
+
+* The DC, fit and odd and even decks step gmin by a factor of 3 instead of 10.
+  On the whole-core sweep of static_check (former bias) tt sample 1 took 7,269
+  iterations instead of 11,581, tt sample 2 7,349 instead of 12,076, ss_cold
+  7,647 and 7,409 instead of 6,559 and 16,670, and ff_hot 4,121 and 4,280
+  instead of 4,429 and 4,222, with outputs within 2e-7 LSB. A cell deck took
+  439 instead of 603 and a fit deck 2,699 instead of 3,257, with records equal
+  to 1e-9. A factor of 5 took 13,923 on tt sample 1. With the new bias a
+  factor of 4 took 8,507 and 21,576 on the ss_cold samples against 11,814 and
+  11,663 at 3, so the factor stays at 3. The whole-core sweep fails Newton at
+  almost every code step only when the code lines come from behavioural
+  sources, and a sweep of an independent line source converged without gmin
+  stepping, but no decode without behavioural sources was built.
+* The agreement ramp at reltol 4e-3 and 5e-3 took 16,339 and 16,042
+  iterations instead of 17,663 on tt sample 1, but moved single readings by
+  0.024 LSB, so it keeps 3e-3.
+* ``tekwake/cputime.py`` counted only the last iteration count of a log, so
+  it missed the wake bench's reference run, which ``reset`` counts apart. It
+  now adds the last count of every circuit that a run loads.
+
+The clean-clone CI run of this version made 504,236 iterations, 19,236 over
+the 485,000 that the present benches may take (README, CI time).

@@ -48,8 +48,7 @@ reaches the switches at the falling edge one cycle later (latency 1.5 cycles).
 
 The rows below come from a clean-clone run of `.ci/run` on this version, which
 ran `signoff run` on `signoff/array.toml` (SIGNOFF PASS) and on
-`signoff/dac.toml` (SIGNOFF OPEN, with only the project's own row `cell_skew`
-open). The array is the one drawn in Magic, simulated from its extracted
+`signoff/dac.toml` (SIGNOFF PASS). The array is the one drawn in Magic, simulated from its extracted
 netlist with capacitance only. Every other block is simulated from its
 schematic, so the netlist column says "schematic, extracted array". Rows with
 mismatch give the worst sample at each corner. The corners are tt (1.2 V, 27 C),
@@ -59,23 +58,24 @@ the noise estimate and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| INL, worst of 20 samples | 1.0 LSB | 0.22 LSB | 0.27 LSB | 0.19 LSB | static | schematic, extracted array |
-| DNL, worst of 20 samples | 0.5 LSB | 0.12 LSB | 0.15 LSB | 0.10 LSB | static | schematic, extracted array |
-| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.20 ns | 1.20 ns | 1.19 ns | step | schematic, extracted array |
-| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 197 ns | 242 ns | 347 ns | wake | schematic, extracted array |
-| Wake-up, stretch | 300 ns | 197 ns | 242 ns | 347 ns, missed | wake | schematic, extracted array |
-| Power-down current, vdda and iref pins | 5 uA | | | 4.14 uA | power | schematic, extracted array |
-| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 4.13 uA | pdsplit | schematic, extracted array |
-| Active power, 200 MS/s sine | 6 mW | 3.02 mW | | | power | schematic, extracted array |
-| Function, worst settled error | 0.5 LSB | 0.017 LSB | 0.020 LSB | 0.016 LSB | function | schematic, extracted array |
-| SFDR, worst of 5 samples | 50 dBc | 62.0 dBc | 59.2 dBc | 63.2 dBc | sfdr | model fitted to schematic, extracted array |
-| SFDR, stretch | 56 dBc | 62.0 dBc | 59.2 dBc | 63.2 dBc | sfdr | model fitted to schematic, extracted array |
-| Model against transistors, worst of 3 samples | 0.25 LSB | 0.0031 LSB | 0.0056 LSB | 0.0044 LSB | agree | model and schematic, extracted array |
-| Common-node dip of a toggling unary cell | 0.07 V | 0.013 V | 0.014 V | 0.011 V | driver | schematic, extracted array |
-| Lowest common node of a toggling unary cell | 0.57 V | 0.773 V | 0.641 V | 0.901 V | driver | schematic, extracted array |
-| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.00002 LSB | 0.0000003 LSB | 0.00002 LSB | static_check | schematic, extracted array |
-| Spread of the cells' switching instants, 5 samples | 10 ps | 111 ps, missed | 104 ps, missed | 117 ps, missed | sfdr | model fitted to schematic, extracted array |
-| Array INL alone, worst of 20 samples | 1.0 LSB | 0.20 LSB | 0.24 LSB | 0.17 LSB | array | extracted array |
+| INL, worst of 20 samples | 1.0 LSB | 0.21 LSB | 0.26 LSB | 0.18 LSB | static | schematic, extracted array |
+| DNL, worst of 20 samples | 0.5 LSB | 0.11 LSB | 0.14 LSB | 0.10 LSB | static | schematic, extracted array |
+| Full-scale step settling to 0.5 LSB | 3.0 ns | 1.26 ns | 1.33 ns | 1.24 ns | step | schematic, extracted array |
+| Wake-up to mid-scale within 0.5 LSB | 1000 ns | 57 ns | 82 ns | 52 ns | wake | schematic, extracted array |
+| Wake-up, stretch | 300 ns | 57 ns | 82 ns | 52 ns | wake | schematic, extracted array |
+| Power-down current, vdda and iref pins | 5 uA | | | 2.76 uA | power | schematic, extracted array |
+| Power-down current, vddd 1.14 V, code 255 | 5 uA | | | 2.74 uA | pdsplit | schematic, extracted array |
+| Active power, 200 MS/s sine | 6 mW | 3.17 mW | | | power | schematic, extracted array |
+| Function, worst settled error | 0.5 LSB | 0.017 LSB | 0.021 LSB | 0.018 LSB | function | schematic, extracted array |
+| SFDR, worst of 5 samples | 50 dBc | 64.6 dBc | 63.2 dBc | 64.6 dBc | sfdr | model fitted to schematic, extracted array |
+| SFDR, stretch | 56 dBc | 64.6 dBc | 63.2 dBc | 64.6 dBc | sfdr | model fitted to schematic, extracted array |
+| SFDR without mismatch | 50 dBc | 68.2 dBc | | | sfdr | model fitted to schematic, extracted array |
+| Model against transistors, worst of 3 samples | 0.25 LSB | 0.0053 LSB | 0.0132 LSB | 0.0098 LSB | agree | model and schematic, extracted array |
+| Common-node dip of a toggling unary cell | 0.07 V | 0.014 V | 0.015 V | 0.012 V | driver | schematic, extracted array |
+| Lowest common node of a toggling unary cell | 0.57 V | 0.771 V | 0.640 V | 0.900 V | driver | schematic, extracted array |
+| Static methods apart, 2 samples, 40 codes | 0.05 LSB | 0.0002 LSB | 0.00001 LSB | 0.00007 LSB | static_check | schematic, extracted array |
+| Spread of the cells' switching instants, 5 samples | 10 ps | 5.7 ps | 9.9 ps | 5.5 ps | sfdr | model fitted to schematic, extracted array |
+| Array INL alone, worst of 20 samples | 1.0 LSB | 0.21 LSB | 0.25 LSB | 0.18 LSB | array | extracted array |
 | Decoder bench failures | 0 | 0 | | | logic | RTL |
 | Decoder flow violations | 0 | 0 | | | flow | routed netlist |
 | Decoder setup and hold slack, slow and fast Liberty | 0 ns | 0.899 ns, 0.123 ns | | | flow | routed netlist |
@@ -84,22 +84,30 @@ The array configuration also passed the kit's DRC deck with no error and LVS
 with its circuits matched. All three planted faults of the macro and the layout
 fault of the array were caught.
 
-The row `cell_skew` is the project's own, from the 10 ps skew budget. The
-1-unit cell switches about 100 ps after the unary cells, because its common
-node couples 51 fF to the unary common nodes in the drawn array for 7.8 uA of
-current. Three attempts to pad the common nodes and to give the binary cells
-gate loads that behave as a real switch are recorded in `doc/design_notes.rst`
-and were not kept. The row stands in `signoff/pending`.
+The rows `cell_skew` and `sfdr_nominal` are the project's own, from the 10 ps
+skew budget and for the planted column swap. The 1- and 2-unit cells sit at
+the array's bottom left edge beside their taps, and each binary bus ends at its
+last track, so their common nodes carry 9.5 to 20 fF per unit of current
+against 15.6 to 29.6 fF for a unary cell (`doc/layout.rst`). Every binary
+switch has eight fingers like the unary pair, because the kit's model spreads
+one finger's fringe capacitance over all fingers. Each binary pair's gate load
+is a replica of the missing part of a unary pair, whose drains sit on vdda and
+whose sources share a node sunk from vbn, so that it charges as a real pair
+does. The three sinks draw 113 uA at tt, 4.5 % of the active power. The worst
+sample, ss_cold sample 4, spreads 9.86 ps, 0.14 ps inside the row.
 
-This version carries a wider cascode (2.75 um) with vcas re-centred for slow
-process at 85 C, output-stage pull-downs of four times the area, and a clock
-buffer and latch sized for a clk-to-crossing delay of 0.41 ns at ss_cold
-(0.67 ns before). The faster driver raised the power-down current at ff_hot
-from 2.14 to 4.14 uA, the active power from 2.88 to 3.02 mW and the step's kick
-above vdda from 101 to 119 mV at ff_hot, and the worst SFDR fell by about
-3.6 dB at ss_cold, with 3.2 dB left over the stretch row. A wake boost that ended on
-the reference current met the 300 ns stretch row at every corner, but made the
-DC benches fail to converge, so it was not kept (`doc/design_notes.rst`).
+This version takes both latch nodes of every driver high in power-down, so
+that each pd header is in series with an off output pmos, and restores the
+latch's Wp below Wn. The power-down current at ff_hot fell from 4.14 to
+2.76 uA, of which the 34 drivers take 1.08 uA, about 32 nA each. Headers of
+0.26 um gave 2.38 uA, but the slower gate rise spread the cells' instants to
+10.4 ps at ss_cold, so the headers are 0.18 um long (`doc/design_notes.rst`).
+The wake boost now ends when eight and a third detector units sink iref, brings
+vcas up with vbn and keeps pg inside the supply. A node charged only in
+power-down arms it, so every DC solution has the boost off, and the wake meets
+the 300 ns stretch row at every corner with vbn within 3 mV of its final value
+at the end of the boost. The active power rose from 3.02 to 3.17 mW at tt with
+the binary sinks and the bias.
 
 The static rows come from the cell currents. A command bench holds every latch
 in one state, sweeps one source on both outputs, reads each cell's and each
@@ -110,7 +118,7 @@ core's own sweep is `make static`, which was run outside CI on 3 of its 20
 samples at each corner (`signoff sim benches/static_core.toml static_core
 --corner tt,ss_cold,ff_hot --samples 3`), at a sample cost of 4 to 25 minutes,
 on an earlier version, before the binary switch pairs got their present
-dummies and before the present cascode, driver and bias. The other 17 samples
+dummies and before the present cascode, placement, driver and bias. The other 17 samples
 at each corner were not run, and this version's whole-core sweep was not run.
 
 | Whole-core sweep, 3 samples, earlier version | tt | ss_cold | ff_hot |
@@ -122,18 +130,27 @@ These figures, from the same clean-clone run, gate nothing:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Differential span | 195.2 mV | 206.4 mV | 182.2 mV | step |
-| Output kick above vdda during the full-scale step | 109 mV | 97 mV | 119 mV | step |
-| Lowest switch-gate crossing | 1.15 V | 1.11 V | 1.20 V | driver |
-| clk pin edge to switch-gate crossing | 0.32 ns | 0.41 ns | 0.25 ns | driver |
-| Active power at ff_hot | | | 3.28 mW | power |
-| vbn at the end of the wake boost, from its final value | -148 mV | -119 mV | -170 mV | wake |
-| SFDR of the settled samples, worst of 5 | 63.5 dBc | 61.6 dBc | 65.1 dBc | sfdr |
-| Spread of the unary cells' switching instants, worst of 5 | 4.9 ps | 5.9 ps | 4.8 ps | sfdr |
-| Largest instant difference, odd and even cells apart against all together, sample 1 | 58 ps | 75 ps | 49 ps | sfdr |
-| Model against transistors, period means, worst of 3 | 0.041 LSB | 0.038 LSB | 0.038 LSB | agree |
+| Differential span | 195.4 mV | 205.7 mV | 182.3 mV | step |
+| Output kick above vdda during the full-scale step | 104 mV | 94 mV | 116 mV | step |
+| Lowest switch-gate crossing | 1.16 V | 1.11 V | 1.22 V | driver |
+| clk pin edge to switch-gate crossing | 0.33 ns | 0.42 ns | 0.26 ns | driver |
+| Active power at ff_hot | | | 3.45 mW | power |
+| Power-down current, tt | 0.28 uA | | | power |
+| Power-down share of the 34 drivers | | | 1.08 uA | power |
+| Power-down share of the clock buffer | | | 0.25 uA | power |
+| Power-down share of the array and loads | | | 1.19 uA | power |
+| Power-down share of the bias | | | 0.09 uA | power |
+| Power-down share of the iref pin | | | 0.15 uA | power |
+| vbn at the end of the wake boost, from its final value | +2.2 mV | +2.9 mV | +2.7 mV | wake |
+| SFDR of the settled samples, worst of 5 | 65.0 dBc | 63.3 dBc | 66.3 dBc | sfdr |
+| Spread of the unary cells' switching instants, worst of 5 | 4.8 ps | 6.1 ps | 4.6 ps | sfdr |
+| Largest instant difference, odd and even cells apart against all together, sample 1 | 49 ps | 64 ps | 43 ps | sfdr |
+| Model against transistors, period means, worst of 3 | 0.056 LSB | 0.068 LSB | 0.053 LSB | agree |
 
-The largest odd and even difference lies at the 2-unit cell at every corner.
+The largest odd and even difference lies at the unary cell c27 at every
+corner. The power-down shares come from ammeters in the power bench's copy of
+the core, and the drivers' share includes the binary switch cells' replica
+pairs, which hang on the slices' vdda.
 
 The crossings of the ranges (slow process at 85 C, fast process at low supply
 or -40 C, passives against transistors, vdda and vddd apart) were run outside
@@ -148,40 +165,44 @@ gave 0.18 LSB of INL and 0.10 LSB of DNL, and source and cascode keep about
 
 ## CI time
 
-The clean-clone run of `.ci/run` took 27 minutes of wall time on 8 cores. Its
-204 ngspice runs made 616,469 Newton iterations in all, 66,469 over the
-budget of 550,000, and printed 144.2 minutes of elapsed time, 14.0 ms an
-iteration on the mean. Every process of the run, the decoder flow and the
-model's Icarus runs included, took 150 core-minutes of CPU (`times`). The array
-configuration ran beside the macro's, so the elapsed times of both include the
-shared start. Each bench's runs at every corner add up as follows.
+The clean-clone run of `.ci/run` took 15 minutes of wall time on 8 cores. Its
+188 ngspice runs made 504,236 Newton iterations in all and printed 94.6
+minutes of elapsed time, 11.3 ms an iteration on the mean. Every process of
+the run, the decoder flow and the model's Icarus runs included, took 97
+core-minutes of CPU (`times`). The budget is 500,000 iterations, of which
+15,000 are kept for the drawn core's step, so this run is 19,236 over the
+485,000 that the present benches may take. Each bench's runs at every corner
+add up as follows.
 
 | Bench | ngspice runs | Newton iterations | ngspice time |
 |---|---|---|---|
-| static (cell currents) | 60 | 31,768 | 11.4 min |
-| static_check (2 samples a corner, cells and whole core) | 12 | 60,731 | 11.9 min |
-| array | 60 | 9,383 | 5.1 min |
-| step | 3 | 15,806 | 3.5 min |
-| wake | 3 | 79,692 | 18.0 min |
-| power | 2 | 33,083 | 6.5 min |
-| pdsplit | 1 | 11,901 | 2.6 min |
-| function | 3 | 50,879 | 10.2 min |
-| driver | 3 | 11,732 | 2.3 min |
-| sfdr (15 fits and 3 odd and even runs; the Icarus tone is not in this sum) | 18 | 51,591 | 10.6 min |
-| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 195,665 | 48.5 min |
-| driver fault (latch ratio swapped) | 3 | 11,689 | 2.2 min |
-| model fault (unary column swapped) | 18 | 52,549 | 11.6 min |
+| static (cell currents) | 60 | 25,892 | 9.1 min |
+| static_check (2 samples a corner, cells and whole core) | 12 | 50,270 | 7.8 min |
+| array | 60 | 9,677 | 3.8 min |
+| step | 3 | 16,425 | 2.9 min |
+| wake (reference and wake runs) | 3 | 44,682 | 7.8 min |
+| power | 2 | 33,059 | 5.7 min |
+| pdsplit | 1 | 11,977 | 2.1 min |
+| function | 3 | 46,369 | 8.1 min |
+| driver | 3 | 11,694 | 1.8 min |
+| sfdr (16 fits and 3 odd and even runs; the Icarus tone is not in this sum) | 19 | 55,280 | 9.4 min |
+| agree (fits and the 350 ns ramp, 9 samples in all) | 18 | 184,405 | 34.1 min |
+| driver fault (latch ratio swapped) | 3 | 11,776 | 1.7 min |
+| model fault (unary column swapped, row `sfdr_nominal`) | 1 | 2,730 | 0.4 min |
 
-The budget is missed by the whole-core sweeps of `static_check` (60,731
-against 39,000), whose latch flips cost more with the larger latch devices, by
-the wake, whose record is back at 570 ns after release with the present boost
-(79,692 against 70,000), and by the agreement ramp (195,665 against 180,000).
-The agreement, function and power decks now run at looser tolerances, and the
-wake deck restates its options after `reset`, which had silently dropped them
-(`doc/design_notes.rst`). The longest single runs are the three wake runs, 351
-to 372 s each. At 14 ms an iteration the simulations need about 144
-core-minutes, about 72 minutes on 2 cores, an estimate that no 2-core run has
-checked. Each sfdr run also plays 4112 words in Icarus in about 10 s.
+The previous clean-clone run made 616,469 iterations, and it counted only the
+second of the wake bench's two runs, about 8,000 iterations short. This version
+aims the model fault at a one-run row, gives the function and agreement decks a
+1 ns step limit, steps gmin by a third in the DC, fit and odd and even decks,
+and ends the wake record 250 ns after release (`doc/design_notes.rst`, CI
+budget at 500,000 iterations). The largest items left over their budget lines
+are the whole-core sweeps of `static_check` (50,270 against 39,000), which
+need gmin stepping at almost every code step, the power benches (45,036
+against 35,000), whose 520 ns of power-down the architecture asks for, and the
+agreement ramp (184,405). At 24 ms an iteration the simulations would need
+about 202 core-minutes, about 101 minutes on 2 cores, an estimate that no
+2-core run has checked. Each sfdr run also plays 4112 words in Icarus in about
+10 s.
 
 ## Model, SFDR and agreement
 
@@ -223,7 +244,9 @@ the model and prints the largest difference at the reading instants in LSB of
 the transistors' end-point line, and the largest difference of the period
 means, which gates nothing. The planted fault `unary_column_swapped` gives the
 last unary slice and the 4-unit slice each other's array columns, which the
-fits see, and fails the sfdr row.
+fits see. It fails `sfdr_nominal`, a row of the project's own that asks for
+50 dBc at tt without mismatch, so the fault costs one fit and one tone instead
+of the sfdr row's fifteen.
 
 ## Using it
 
