@@ -104,11 +104,17 @@ def read_prints(output, names):
     return result
 
 
-def metered_core(text):
-    """dac_core with a 0 V ammeter in series with every switch drain and both loads"""
+def core_subcircuit(text):
+    """The dac_core subcircuit of a core netlist, its body as group 1"""
     match = re.search(r"(?ms)^\.subckt dac_core\b(.*?)^\.ends dac_core\b", text)
     if not match:
         raise NgspiceError("no subcircuit dac_core in the core netlist")
+    return match
+
+
+def metered_core(text):
+    """dac_core with a 0 V ammeter in series with every switch drain and both loads"""
+    match = core_subcircuit(text)
     body, slices, loads = [], set(), 0
     for line in match[1].split("\n"):
         words = line.split()
@@ -139,9 +145,7 @@ POWER_METERS = ["drivers", "clkbuf", "array", "bias", "iref"]
 
 def power_core(text):
     """dac_core with a 0 V ammeter in each block's vdda and in the iref pin, for the power bench"""
-    match = re.search(r"(?ms)^\.subckt dac_core\b(.*?)^\.ends dac_core\b", text)
-    if not match:
-        raise NgspiceError("no subcircuit dac_core in the core netlist")
+    match = core_subcircuit(text)
     lines = match[1].split("\n")
     ports = lines[0].split()
     if ports.count("vdda") != 1 or ports.count("iref") != 1:
